@@ -1,0 +1,32 @@
+VERILATOR ?= verilator
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+
+BUILD := build
+COSIM_DIR := $(BUILD)/almond_cal_cosim
+COSIM_LIB := $(BUILD)/almond_cal_cosim.so
+COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
+COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
+
+.PHONY: all clean
+
+all: $(COSIM_LIB)
+
+# We follow the steps of ngspice's vlnggen script here, because it names its
+# output only after a .v source and would write it to the working directory.
+# The sed lines make the port tables that the d_cosim shim includes.
+$(COSIM_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	$(VERILATOR) $(COSIM_FLAGS) --cc $(COSIM_SOURCES)
+
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/outputs.h
+	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/inouts.h
+
+	$(VERILATOR) $(COSIM_FLAGS) --CFLAGS -I$(NGSPICE_SRC) --cc --build --build-jobs 2 --exe \
+		$(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $(COSIM_SOURCES)
+	$(CXX) --shared $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o \
+		$(COSIM_DIR)/verilated_threads.o $(COSIM_DIR)/Vlng__ALL.a -pthread -lpthread -o $@
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB)

@@ -1,0 +1,1 @@
+"""Almond analysis code."""

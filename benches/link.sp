@@ -1,0 +1,100 @@
+* Almond link bench: calibration through d_cosim, then one PRBS7 period into the VCSEL
+.include ../circuits/almond_top.sp
+.include include/vcsel.sp
+.include prbs7.inc
+.param vdd=3.3 dvdd=1.2 imod=0.012
+
+* supplies
+* The VCSEL and the dummy hang from their own source, so I(VDD) is the IP's current without I_M.
+vdd vdd 0 {vdd}
+vld vld 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias vdd ibias 50u
+imset vdd imset {imod/100}
+vimod imod_value 0 {imod}
+
+* data source, 50 ohm, AC-coupled
+esrcp srcp 0 PRBS_P 0 2
+esrcn srcn 0 PRBS_N 0 2
+rsrcp srcp couplep 50
+rsrcn srcn couplen 50
+ccouplep couplep dinp 10n
+ccouplen couplen dinn 10n
+
+* loads: VCSEL biased at 2 mA, 50 ohm dummy, 0.3 pF pads
+xvcsel vld cathode bench_vcsel
+ivbias cathode 0 2m
+vsensep cathode outp 0
+cpadp outp 0 0.3p
+rdummy vld dummy 50
+vsensen dummy outn 0
+cpadn outn 0 0.3p
+
+* calibration clock and reset
+vclk clk_source 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
+rclk clk_source clk 1k
+vrst rst_source 0 pwl(0 0 120n 0 121n {dvdd})
+rrst rst_source rst_n 1k
+
+* calibration logic
+ato_logic [cmp_out rst_n clk] [cmp_d rst_n_d clk_d] to_logic
+.model to_logic adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=100p fall_delay=100p
+acal [cmp_d rst_n_d clk_d] [done_d cmp_clk_d trim4_d trim3_d trim2_d trim1_d trim0_d] calibration
+.model calibration d_cosim simulation="$ROOT/build/almond_cal_cosim.so" delay=300p
+ato_analog [done_d cmp_clk_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [done_s cmp_clk_s trim4_s trim3_s trim2_s trim1_s trim0_s] to_analog
+.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
+
+* logic outputs through 1k into the IP
+rdone done_s done 1k
+rcmpclk cmp_clk_s cmp_clk 1k
+rtrim4 trim4_s trim4 1k
+rtrim3 trim3_s trim3 1k
+rtrim2 trim2_s trim2 1k
+rtrim1 trim1_s trim1 1k
+rtrim0 trim0_s trim0 1k
+
+xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
+
+.control
+set num_threads=1
+save v(dvdd) v(done) v(rst_n) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) i(vsensep) i(vsensen)
++ v.xvcsel.vsense#branch v(imod_value) v(xdut.rail) v(xdut.swrep) v(xdut.vovn) v(xdut.xout.tail)
+tran 1n 3.75u 0 10n
+
+* calibration
+let half = v(dvdd)[0] / 2
+meas tran release when v(rst_n)=$&half rise=1
+meas tran edge_first when v(clk)=$&half rise=1 td=$&release
+meas tran done_time when v(done)=$&half rise=1
+let cal_cycles = floor((done_time - edge_first) / 100n) + 1
+echo "cal_cycles = $&cal_cycles"
+let code = 16*(v(trim4) gt half) + 8*(v(trim3) gt half) + 4*(v(trim2) gt half) + 2*(v(trim1) gt half) + (v(trim0) gt half)
+meas tran final_code find code at=3.55u
+echo "final_code = $&final_code"
+
+* supply current and off-side current in the holds
+meas tran idd avg i(vdd) from=3.61u to=3.70u
+let idd_ma = -1000 * idd
+echo "idd_ma = $&idd_ma"
+meas tran off_dummy avg i(vsensen) from=3.711u to=3.721u
+meas tran off_vcsel avg i(vsensep) from=3.731u to=3.741u
+let off_worse = max(abs(off_dummy), abs(off_vcsel))
+let off_pct = 100 * off_worse / v(imod_value)[0]
+echo "off_pct = $&off_pct"
+meas tran tail_min min v(xdut.xout.tail) from=3.61u to=3.70u
+echo "tail_min_v = $&tail_min"
+
+* eye, read by the post script
+echo "eye_start_ns = 3606.4"
+echo "eye_stop_ns = 3701.6"
+echo "ui_ps = 800"
+let imod_ma = 1000 * v(imod_value)[0]
+echo "imod_ma = $&imod_ma"
+let ivcsel = v.xvcsel.vsense#branch
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata link_wave.txt ivcsel
+.endc
+.end

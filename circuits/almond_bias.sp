@@ -1,0 +1,40 @@
+* Almond bias: mirrors of IBIAS, the cascode and tail references, and M_TH's beta multiplier
+.subckt almond_bias IBIAS VBP VCASN VTREF VPTH VNTH VDD VSS
+
+* IBIAS diode, the NMOS unit and gate line of every NMOS sink
+* 10u/1u at 50 uA; every NMOS sink in the IP uses L = 1u and W in 10u per 50 uA
+xmnb IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* PMOS unit
+xmnp VBP IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpb VBP VBP VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+
+* cascode gate, about 0.6 V below VDD
+xrc VDD VCASN VSS rppd w=0.5u l=46u
+xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* V_TREF, 25 uA into 38k
+* Fixed for the crossing instant at ss_hot, 12 mA
+xmpt VTREF VBP VDD VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xrt VTREF VSS VSS rppd w=0.5u l=73u
+xct VTREF VSS cap_cmim w=10u l=10u
+
+* beta multiplier of M_TH's device
+* K = 4; R_BETA sets the density at which V_GS meets vth
+xmb1 NB1 NB1 VSS VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
+xmb2 VPTH NB1 SB VSS sg13_hv_nmos w=352u l=0.45u ng=32 as=70.18p ad=66.88p ps=386.8u pd=364.2u
+xrbeta SB VSS VSS rppd w=0.5u l=5u
+xmbp1 VPTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbp2 NB1 VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* M_TH's sink reference, from the same PMOS leg
+* Long L so the sink in the replica does not see DIBL at TREP
+xmbp3 VNTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbs VNTH VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* start-up
+* MS2 is a weak pull-up. Once NB1 rises, MS3 pulls START low and MS1 lets go.
+xms2 START VSS VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms3 START NB1 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=61.04u pd=41.52u
+xms1 VPTH START NB1 VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends almond_bias

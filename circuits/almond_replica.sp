@@ -1,0 +1,25 @@
+* Almond replica V_GS - V_TH generator
+.subckt almond_replica RAIL TREP VOVN VTG IMSET VCASN VPTH VNTH VDD VSS
+
+* replica of one output device at I_M/20
+* W_out/10 at I_M/20 puts it at the pair's balanced current density
+xmrep DREP RAIL TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+xmrepc VDD VCASN DREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+
+* tail copy, 1/20 of the output tail
+xmtcr TREP IMSET TBR VSS sg13_hv_nmos w=80u l=0.45u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmtr TBR VTG VSS VSS sg13_hv_nmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+
+* threshold device
+* M_REP's length, four times its area; at the beta multiplier's density V_GS sits at vth
+xmth VOVN VOVN TREP VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
+xmthp VOVN VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* M_TH's own sink
+* Takes M_TH's current back out of TREP, so M_REP carries the whole tail copy.
+xmths TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* wire loads
+xcw1 TREP VSS cparasitic c=20f
+xcw2 VOVN VSS cparasitic c=20f
+.ends almond_replica
