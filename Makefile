@@ -7,7 +7,7 @@ COSIM_LIB := $(BUILD)/almond_cal_cosim.so
 COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
 COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
 
-.PHONY: all clean
+.PHONY: all clean device test
 
 all: $(COSIM_LIB)
 
@@ -28,5 +28,12 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	$(CXX) --shared $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o \
 		$(COSIM_DIR)/verilated_threads.o $(COSIM_DIR)/Vlng__ALL.a -pthread -lpthread -o $@
 
+# output device figures of doc/device_figures.rst
+device:
+	python3 benches/device/run_device.py $(BUILD)/device
+
+test: $(COSIM_LIB)
+	python3 -m pytest -q tests
+
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB)
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device

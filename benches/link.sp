@@ -5,9 +5,8 @@
 .param vdd=3.3 dvdd=1.2 imod=0.012
 
 * supplies
-* The VCSEL and the dummy hang from their own source, so I(VDD) is the IP's current without I_M.
+* IBIAS and IMSET come from VDD, so I(VDD) is the IP's whole current without I_M.
 vdd vdd 0 {vdd}
-vld vld 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 ibias vdd ibias 50u
 imset vdd imset {imod/100}
@@ -21,38 +20,11 @@ rsrcn srcn couplen 50
 ccouplep couplep dinp 10n
 ccouplen couplen dinn 10n
 
-* loads: VCSEL biased at 2 mA, 50 ohm dummy, 0.3 pF pads
-xvcsel vld cathode bench_vcsel
-ivbias cathode 0 2m
-vsensep cathode outp 0
-cpadp outp 0 0.3p
-rdummy vld dummy 50
-vsensen dummy outn 0
-cpadn outn 0 0.3p
-
-* calibration clock and reset
-vclk clk_source 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
-rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 120n 0 121n {dvdd})
-rrst rst_source rst_n 1k
+vld vld 0 {vdd}
+.include include/outputs.sp
 
 * calibration logic
-ato_logic [cmp_out rst_n clk] [cmp_d rst_n_d clk_d] to_logic
-.model to_logic adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=100p fall_delay=100p
-acal [cmp_d rst_n_d clk_d] [done_d cmp_clk_d trim4_d trim3_d trim2_d trim1_d trim0_d] calibration
-.model calibration d_cosim simulation="$ROOT/build/almond_cal_cosim.so" delay=300p
-ato_analog [done_d cmp_clk_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [done_s cmp_clk_s trim4_s trim3_s trim2_s trim1_s trim0_s] to_analog
-.model to_analog dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=1n t_fall=1n
-
-* logic outputs through 1k into the IP
-rdone done_s done 1k
-rcmpclk cmp_clk_s cmp_clk 1k
-rtrim4 trim4_s trim4 1k
-rtrim3 trim3_s trim3 1k
-rtrim2 trim2_s trim2 1k
-rtrim1 trim1_s trim1 1k
-rtrim0 trim0_s trim0 1k
+.include include/calibration.sp
 
 xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
 

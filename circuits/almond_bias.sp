@@ -9,8 +9,8 @@ xmnb IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u 
 xmnp VBP IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpb VBP VBP VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
-* cascode gate, about 0.6 V below VDD
-xrc VDD VCASN VSS rppd w=0.5u l=46u
+* cascode gate, about 0.45 V below VDD
+xrc VDD VCASN VSS rppd w=0.5u l=34.5u
 xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * V_TREF, 25 uA into 38k

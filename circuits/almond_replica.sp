@@ -1,14 +1,16 @@
 * Almond replica V_GS - V_TH generator
-.subckt almond_replica RAIL TREP VOVN VTG IMSET VCASN VPTH VNTH VDD VSS
+.subckt almond_replica RAIL TREP VOVN IMSET VTC VCASN VPTH VNTH VDD VSS
 
 * replica of one output device at I_M/20
 * W_out/10 at I_M/20 puts it at the pair's balanced current density
 xmrep DREP RAIL TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
-xmrepc VDD VCASN DREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
+* Cascode at a tenth of the pair's density, so DREP sits about 0.7 V_OV above the output drains
+* and M_REP sees their balanced V_DS; V_OV moves by 5% between V_DS of 0.34 and 0.68 V.
+xmrepc VDD VCASN DREP VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
 
 * tail copy, 1/20 of the output tail
-xmtcr TREP IMSET TBR VSS sg13_hv_nmos w=80u l=0.45u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-xmtr TBR VTG VSS VSS sg13_hv_nmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmtcr TREP VTC TBR VSS sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmtr TBR IMSET VSS VSS sg13_hv_nmos w=160u l=0.5u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
 
 * threshold device
 * M_REP's length, four times its area; at the beta multiplier's density V_GS sits at vth

@@ -2,8 +2,8 @@
 .subckt almond_vtoi RAIL VOVN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE VG_D OPOUT GSET VBN VDD DVDD VSS
 
 * R_SET, rsil like R_L so their temperature coefficients cancel
-* 2.09k = 20.5 R_L / sqrt2, with PRE2's tail at 20.5 times VG_D's diode
-xrset RAIL SET VSS rsil w=0.5u l=153.6u
+* 2.24k puts the sweep's best code near mid-scale; PRE2's tail is 20.5 times VG_D's diode
+xrset RAIL SET VSS rsil w=0.5u l=164.4u
 
 * op-amp first stage
 * SET on the output side, so OPOUT rises when SET rises above VOVN
@@ -17,8 +17,8 @@ xm5 OA_T VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=2
 * M6 is 4 x M4 for zero systematic offset at twice the tail current
 xm6 OPOUT O1 VDD VDD sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 xm7 OPOUT VBN VSS VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xcc O1 CZ cap_cmim w=25.8u l=25.8u
-xrz CZ OPOUT VSS rppd w=1u l=20u
+xcc O1 CZ cap_cmim w=51.6u l=51.6u
+xrz CZ OPOUT VSS rppd w=1u l=3.5u
 
 * set device over the DAC's reference diode
 xmset SET GSET SREF VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

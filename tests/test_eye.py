@@ -227,6 +227,20 @@ def test_post_prints_figures(good_run):
     assert run_post(folder).stdout == result.stdout
 
 
+
+# A listed miss: with a 10% postcursor the one and zero levels that bound the 20-80% points are
+# averages over every bit, so a settled edge reads about 128 ps where the synthetic edge is 120 ps.
+@pytest.mark.xfail(reason="20-80% edges read against averaged levels move with a postcursor (128 ps for 120 ps)")
+def test_post_edges_with_postcursor(tmp_path):
+    rng = np.random.default_rng(41)
+    time, current = raised_cosine_eye(rng, 4e-3, 120e-12, 160e-12, 40e-12, random_delay(rng), 0.1)
+    write_run(tmp_path, time, current)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["rise_ps"] == pytest.approx(120, rel=0.05)
+    assert figures["fall_ps"] == pytest.approx(160, rel=0.05)
+
 def break_missing_file(folder):
     (folder / "link_wave.txt").unlink()
 

@@ -20,8 +20,15 @@ foreach l 0.45u 0.6u 0.7u
     echo "vth l=$l vds=$vdv = $&@n.xm.nsg13_hv_nmos[vth]"
   end
 
-  * overdrive at I_M/2 for 4 and 12 mA, per 100 um of width
+  * threshold with the source at the replica's level
+  alterparam vsb=1.0
   alterparam vdrain=1.0
+  reset
+  op
+  echo "vth l=$l vsb=1.0 = $&@n.xm.nsg13_hv_nmos[vth]"
+
+  * overdrive at I_M/2 for 4 and 12 mA, per 100 um of width
+  alterparam vsb=0.5
   reset
   dc vg 0.3 2.6 0.001
   meas dc vg2 find v(g) when i(vd)=-2m

@@ -27,8 +27,8 @@ def run(process, temp, folder):
     if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small|.*failed)", text):
         sys.exit(f"device bench failed at {process} {temp} C, see {folder}")
     found = {}
-    for name, length, tail, value in re.findall(r"(?m)^(vth|vgs2|vgs6) l=(\S+?)u?(?: vds=(\S+))? = (\S+)", text):
-        found[(name, float(length.rstrip("u")), tail)] = float(value)
+    for name, length, key, tail, value in re.findall(r"(?m)^(vth|vgs2|vgs6) l=(\S+?)u?(?: (vds|vsb)=(\S+))? = (\S+)", text):
+        found[(name, float(length.rstrip("u")), f"{key}{tail}")] = float(value)
     return found
 
 
@@ -38,13 +38,14 @@ def main():
     for process, temp in itertools.product(PROCESSES, TEMPS):
         found = run(process, temp, out / f"{process}_{temp}")
         for length in (0.45, 0.6, 0.7):
-            vth = found[("vth", length, "1.0")]
-            vth_high = found[("vth", length, "2.7")]
-            rows.append((process, temp, length, vth, 1e3 * (vth - vth_high),
+            vth = found[("vth", length, "vds1.0")]
+            vth_high = found[("vth", length, "vds2.7")]
+            vth_replica = found[("vth", length, "vsb1.0")]
+            rows.append((process, temp, length, vth, vth_replica, 1e3 * (vth - vth_high),
                          found[("vgs2", length, "")] - vth, found[("vgs6", length, "")] - vth))
-    print(f"{'corner':>6} {'T/C':>4} {'L/um':>5} {'vth/V':>7} {'dibl/mV':>8} {'vov2mA/V':>9} {'vov6mA/V':>9}   (W = {WIDTH_UM:g} um, V_SB 0.5 V, V_DS 1.0 V)")
-    for process, temp, length, vth, dibl, vov2, vov6 in rows:
-        print(f"{process:>6} {temp:>4} {length:>5.2f} {vth:7.3f} {dibl:8.1f} {vov2:9.3f} {vov6:9.3f}")
+    print(f"{'corner':>6} {'T/C':>4} {'L/um':>5} {'vth/V':>7} {'vth1/V':>7} {'dibl/mV':>8} {'vov2mA/V':>9} {'vov6mA/V':>9}")
+    for process, temp, length, vth, vth_replica, dibl, vov2, vov6 in rows:
+        print(f"{process:>6} {temp:>4} {length:>5.2f} {vth:7.3f} {vth_replica:7.3f} {dibl:8.1f} {vov2:9.3f} {vov6:9.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,64 @@
+* Almond current-setting loop gain, broken between the op-amp output and the set device
+.include include/vcsel.sp
+.param vdd=3.3 dvdd=1.2 imod=0.012
+
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias vdd ibias 50u
+imset vdd imset {imod/100}
+vld vld 0 {vdd}
+.include include/outputs.sp
+
+* inputs idle through 50 ohm each, DC-coupled
+rsrcp mid dinp 50
+rsrcn mid dinn 50
+cmid mid 0 10n
+
+* trim at mid-scale, logic idle
+vt4 trim4 0 {dvdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vdone done 0 0
+vclk cmp_clk 0 0
+
+* the blocks of almond_top, with the injection between OPOUT and GSET
+xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
+xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
+xout outp outn g_p g_n imset vtc vcasn vdd 0 almond_output_stage
+xrep rail trep vovn imset vtc vcasn vpth vnth vdd 0 almond_replica
+xrail trep vtref rail ibias vbp vdd 0 almond_rail
+xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d opout gset ibias vdd dvdd 0 almond_vtoi
+vinj gset opout dc 0 ac 1
+iinj 0 opout dc 0 ac 0
+xcmp swrep vovn cmp_clk cmp_out vdd dvdd 0 almond_comparator
+xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
+
+.control
+set num_threads=1
+op
+let v_ov = 1000 * (v(rail) - v(vovn))
+let set_error_mv = 1000 * (v(xvtoi.set) - v(vovn))
+echo "v_ov_mv = $&v_ov"
+echo "set_error_mv = $&set_error_mv"
+
+* Middlebrook's double injection: a voltage run, then a current run
+ac dec 40 1k 10g
+let loop_voltage = -v(opout) / v(gset)
+set voltage_run = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 10g
+let into_load = -i(vinj)
+let loop_current = (1 - into_load) / into_load
+let loop = ({$voltage_run}.loop_voltage * loop_current - 1) / ({$voltage_run}.loop_voltage + loop_current + 2)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+meas ac dc_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
+let pm_deg = 180 + phase_at_unity
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,77 @@
+* Almond rail regulator loop gain, broken at FB between the replica and the rail
+.include include/vcsel.sp
+.param vdd=3.3 dvdd=1.2 imod=0.012
+
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias vdd ibias 50u
+imset vdd imset {imod/100}
+vld vld 0 {vdd}
+.include include/outputs.sp
+
+* inputs idle through 50 ohm each, DC-coupled
+rsrcp mid dinp 50
+rsrcn mid dinn 50
+cmid mid 0 10n
+
+* trim at mid-scale, logic idle
+vt4 trim4 0 {dvdd}
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vdone done 0 0
+vclk cmp_clk 0 0
+
+* the blocks of almond_top, with the injection between TREP and FB
+xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
+xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
+xout outp outn g_p g_n imset vtc vcasn vdd 0 almond_output_stage
+xrep rail trep vovn imset vtc vcasn vpth vnth vdd 0 almond_replica
+vinj fb trep dc 0 ac 1
+iinj 0 trep dc 0 ac 0
+xrail fb vtref rail ibias vbp vdd 0 almond_rail
+xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d gset gset ibias vdd dvdd 0 almond_vtoi
+xcmp swrep vovn cmp_clk cmp_out vdd dvdd 0 almond_comparator
+xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000 * (v(trep) - v(vtref))
+echo "trep_offset_mv = $&offset_mv"
+let headroom = v(vdd) - v(rail)
+echo "pass_headroom_v = $&headroom"
+
+* OTA devices in saturation (review R1)
+let margin1 = @n.xrail.xm1.nsg13_hv_nmos[vds] - @n.xrail.xm1.nsg13_hv_nmos[vdss]
+let margin2 = @n.xrail.xm2.nsg13_hv_nmos[vds] - @n.xrail.xm2.nsg13_hv_nmos[vdss]
+let margin3 = @n.xrail.xm3.nsg13_hv_pmos[vds] - @n.xrail.xm3.nsg13_hv_pmos[vdss]
+let margin4 = @n.xrail.xm4.nsg13_hv_pmos[vds] - @n.xrail.xm4.nsg13_hv_pmos[vdss]
+let margin5 = @n.xrail.xmt.nsg13_hv_nmos[vds] - @n.xrail.xmt.nsg13_hv_nmos[vdss]
+let low12 = (margin1 + margin2 - abs(margin1 - margin2)) / 2
+let low34 = (margin3 + margin4 - abs(margin3 - margin4)) / 2
+let low14 = (low12 + low34 - abs(low12 - low34)) / 2
+let lowest = (low14 + margin5 - abs(low14 - margin5)) / 2
+let ota_margin_mv = 1000 * lowest
+echo "ota_saturation_margin_mv = $&ota_margin_mv"
+
+* Middlebrook's double injection: a voltage run, then a current run
+ac dec 40 1k 10g
+let loop_voltage = -v(trep) / v(fb)
+set voltage_run = $curplot
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 1k 10g
+let into_load = -i(vinj)
+let loop_current = (1 - into_load) / into_load
+let loop = ({$voltage_run}.loop_voltage * loop_current - 1) / ({$voltage_run}.loop_voltage + loop_current + 2)
+let loop_db = db(loop)
+let loop_phase = 180 * cph(loop) / pi
+meas ac dc_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
+let pm_deg = 180 + phase_at_unity
+echo "pm_deg = $&pm_deg"
+.endc
+.end

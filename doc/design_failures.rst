@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a fault met while building the first cut, with what showed it, its cause and the fix. Figures
+are from schematic runs at the typical corner (tt, 3.3 V, 27 C) unless an entry says otherwise, made by hand
+with the deck named in the entry.
+
+Rail stuck at 1.6 V
+-------------------
+The first operating point of the whole driver had TREP at 0.52 V against V_TREF at 1.02 V, with the rail
+OTA's output parked. The NMOS gate line VBN was a port of almond_bias that nothing inside drove, so every
+NMOS sink in the IP sat at 0.19 V. We removed the port. The IBIAS diode's node is now the gate line, and the
+top level routes the IBIAS net to each block's VBN port.
+
+Beta multiplier held by its own start-up
+----------------------------------------
+M_TH ran at 74 uA instead of the 10 to 30 uA it was sized for. The start-up pull-down MS3 (4u/1u) sat with
+its gate near vth and lost to the pull-up, so START stayed at 2.45 V and MS1 injected 54 uA into the
+multiplier for good. MS3 is now 40u/0.45u and the pull-up 1u/40u, and START settles at 8 mV.
+
+M_TH measured the wrong threshold
+---------------------------------
+With M_TH at L = 0.9 um its vth was 40 mV above M_REP's, so RAIL - VOVN read the overdrive 130 mV low. M_TH
+must have M_REP's length, because vth depends on L. It is now 88u/0.45u, four times M_REP's area.
+
+M_TH's sink carried twice M_TH's current
+----------------------------------------
+The sink at TREP copied the multiplier's diode, which sits at V_DS = V_GS = 0.7 V, while the sink's drain is
+at TREP near 1.0 V. In weak inversion the drain-induced shift doubled its current, and M_REP ran 16% above
+I_M/20. The sink now copies a separate long-L diode (10u/4u) fed from the same PMOS leg, and M_REP is within
+0.4% of the tail copy (trim bench, 4 and 12 mA).
+
+Replica overdrive 23 mV high
+----------------------------
+With M_REP's drain held at the output drains' level, its V_DS was 0.34 V against the output devices' 0.68 V.
+Near the saturation edge that raised V_GS by 23 mV at the same current, and the search ended six codes off the
+best one. The replica's cascode now runs at a tenth of the output pair's density, which lifts DREP by about
+0.7 V_OV and gives M_REP the output devices' balanced V_DS.
+
+Tail current following the data
+-------------------------------
+The first tail reference was self-biased through a resistor carrying IMSET, which at 4 mA left only 0.1 V
+across the tail device. In triode it made the tail a 550 ohm source, and TAIL's dip at each edge kicked the
+two gate lines through the tail devices' Cgd. The zero level at 12 mA spread over 1 mA with the data pattern.
+The cascode gate now comes from a wide-swing bias branch fed by a copy of IMSET, and both gate lines carry a
+10 pF cap_cmim to VSS.
+
+Crossing pulled low by the tail capacitance
+-------------------------------------------
+With a 3200u cascode at TAIL the crossing at 4 mA was 41 to 43%. Swapping the tail for an ideal current source
+gave 54%, and adding capacitance back to that ideal tail took off about 4 points per 0.25 pF. The cascode at
+TAIL is now 800u at minimum length, with the width moved to the bottom device whose drain is isolated from
+TAIL, and the crossing rose to 45.8% at 4 mA and 46.3% at 12 mA (edge deck with a fixed code). The remaining
+margin at 4 mA is small, and the corners will show whether it holds.
+
+Current loop unstable at 12 mA
+------------------------------
+The Miller op-amp in almond_vtoi had a 5.2 kohm nulling resistor with 1 pF, so above 30 MHz its compensation
+stopped working. The loop crossed unity near 300 MHz with 22 degrees of margin at 4 mA and -9 degrees at 12 mA.
+The resistor is now 1 kohm and the capacitor 4 pF, which gives 76 and 68 degrees with unity gain at 13 and
+20 MHz.
+
+A loop gain that looked stable
+------------------------------
+A voltage-only injection between OPOUT and GSET showed the loop gain falling to 1 dB near 100 MHz and rising
+again to 7 dB at 1 GHz, because the op-amp's output impedance at those frequencies is not small against the
+set device's gate. Both loop benches now use Middlebrook's double injection, a voltage run and a current run.
+
+Link bench 60 times too slow
+----------------------------
+The first link run took 3.5 minutes to reach 0.8 us, because ngspice takes the print step as the largest
+time step when none is given, and 10 ps was written there. The transient now asks for 1 ns steps with a 10 ns
+maximum, so PWL breakpoints and the truncation error set the step during the data. A whole link run takes about
+2.5 CPU minutes.
+
+Calibration that silently did nothing
+-------------------------------------
+The trim bench is a command, and signoff fills in $ROOT only in its own decks, so d_cosim looked for
+"$ROOT/build/almond_cal_cosim.so", failed to load it, and the run went on with the logic absent. Its log line
+matched none of the bench's error patterns. The bench now substitutes the path itself and fails on
+"failed to load" and "cannot open".
