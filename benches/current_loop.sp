@@ -32,7 +32,7 @@ xrail trep vtref rail ibias vbp vdd 0 almond_rail
 xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d opout gset ibias vdd dvdd 0 almond_vtoi
 vinj gset opout dc 0 ac 1
 iinj 0 opout dc 0 ac 0
-xcmp swrep vovn cmp_clk cmp_out vdd dvdd 0 almond_comparator
+xcmp swrep vovn cmp_clk cmp_out ibias vdd dvdd 0 almond_comparator
 xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
 
 .control

@@ -9,8 +9,10 @@ xmnb IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u 
 xmnp VBP IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpb VBP VBP VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
-* cascode gate, about 0.45 V below VDD
-xrc VDD VCASN VSS rppd w=0.5u l=34.5u
+* cascode gate, about 0.3 V below VDD
+* The dummy side's drain level sets the pair's balance through DIBL. A 0.6 V drop left the
+* crossing at 12 mA near 42%, and 0.3 V brought it to 48%.
+xrc VDD VCASN VSS rppd w=0.5u l=23u
 xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * V_TREF, 25 uA into 38k
@@ -23,7 +25,7 @@ xct VTREF VSS cap_cmim w=10u l=10u
 * K = 4; R_BETA sets the density at which V_GS meets vth
 xmb1 NB1 NB1 VSS VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
 xmb2 VPTH NB1 SB VSS sg13_hv_nmos w=352u l=0.45u ng=32 as=70.18p ad=66.88p ps=386.8u pd=364.2u
-xrbeta SB VSS VSS rppd w=0.5u l=5u
+xrbeta SB VSS VSS rppd w=0.5u l=6u
 xmbp1 VPTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmbp2 NB1 VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

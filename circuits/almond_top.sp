@@ -12,6 +12,6 @@ xrail TREP VTREF RAIL IBIAS VBP VDD VSS almond_rail
 xvtoi RAIL VOVN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE VG_D GSET GSET IBIAS VDD DVDD VSS almond_vtoi
 
 * calibration comparator and bias
-xcmp SWREP VOVN CMP_CLK CMP_OUT VDD DVDD VSS almond_comparator
+xcmp SWREP VOVN CMP_CLK CMP_OUT IBIAS VDD DVDD VSS almond_comparator
 xbias IBIAS VBP VCASN VTREF VPTH VNTH VDD VSS almond_bias
 .ends almond_top
