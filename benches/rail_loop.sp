@@ -14,14 +14,15 @@ rsrcp mid dinp 50
 rsrcn mid dinn 50
 cmid mid 0 10n
 
-* trim at mid-scale, logic idle
-vt4 trim4 0 {dvdd}
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vdone done 0 0
-vclk cmp_clk 0 0
+* trim at mid-scale, logic idle, through 1k
+vlogic_high logic_high 0 {dvdd}
+rt4 logic_high trim4 1k
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rdone done 0 1k
+rclk cmp_clk 0 1k
 
 * the blocks of almond_top, with the injection between TREP and FB
 xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1

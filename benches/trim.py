@@ -35,19 +35,26 @@ xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 do
 SWEEP = """\
 * Almond trim bench, DC sweep of the 32 codes
 {dut}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {{dvdd}}
-vdone done 0 {{dvdd}}
-vclk cmp_clk 0 0
+* logic pins through 1k
+vtrim0 trim0_source 0 0
+vtrim1 trim1_source 0 0
+vtrim2 trim2_source 0 0
+vtrim3 trim3_source 0 0
+vtrim4 trim4_source 0 {{dvdd}}
+rtrim0 trim0_source trim0 1k
+rtrim1 trim1_source trim1 1k
+rtrim2 trim2_source trim2 1k
+rtrim3 trim3_source trim3 1k
+rtrim4 trim4_source trim4 1k
+vdone done_source 0 {{dvdd}}
+rdone done_source done 1k
+rclk cmp_clk 0 1k
 
 * bench-owned reference of the output device, at the VCSEL-side device's node voltages, without mismatch
 erefd refd 0 outp 0 1
 erefg refg 0 xdut.g_p 0 1
 erefs refs 0 xdut.xout.tail 0 1
-xref refd refg refs 0 sg13_hv_nmos w=220u l=0.45u ng=22 mm_ok=0 as=44.8p ad=41.8p ps=249u pd=228.4u
+xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.89p ps=261u pd=239.4u
 
 .control
 set num_threads=1

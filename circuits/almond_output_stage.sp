@@ -2,9 +2,11 @@
 .subckt almond_output_stage OUT_P OUT_N G_P G_N IMSET VTC VCASN VDD VSS
 
 * switching pair
-* 220u gives V_OV near 0.24 V at I_M/2 = 2 mA, ss -40 C, for the off-side budget
-xmp OUT_P G_P TAIL VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
-xmn DUM G_N TAIL VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
+* 2 x 220u gives V_OV near 0.24 V at I_M/2 = 2 mA, ss -40 C, for the off-side budget.
+* The VCSEL side is 10% wider than the dummy side. The VCSEL network loads OUT_P more than
+* the cascode loads DUM, which took 1 to 1.5 points off the crossing with equal devices.
+xmp OUT_P G_P TAIL VSS sg13_hv_nmos w=231u l=0.45u ng=22 as=47.04p ad=43.89p ps=261u pd=239.4u
+xmn DUM G_N TAIL VSS sg13_hv_nmos w=209u l=0.45u ng=22 as=42.56p ad=39.71p ps=237u pd=217.4u
 
 * dummy-side cascode
 * Same density as the pair, so DUM follows OUT_P's balanced level as I_M moves
