@@ -80,6 +80,9 @@ echo "offset_mv = $&offset_mv"
 echo "delay_ns = $&delay_ns"
 echo "delay_large_ns = $&delay_large_ns"
 echo "idd_ua = $&idd_ua"
+
+* run time for the log
+rusage time
 .endc
 
 .end

@@ -61,5 +61,8 @@ meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
 let pm_deg = 180 + phase_at_unity
 echo "pm_deg = $&pm_deg"
+
+* run time for the log
+rusage time
 .endc
 .end

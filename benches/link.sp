@@ -68,5 +68,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata link_wave.txt ivcsel
+
+* run time for the log
+rusage time
 .endc
 .end

@@ -75,5 +75,8 @@ end
 echo "settle_us = $&worst"
 let final_rail = v(xdut.rail)[last]
 echo "final_rail_v = $&final_rail"
+
+* run time for the log
+rusage time
 .endc
 .end

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -165,6 +166,9 @@ def main():
     print(f"best_code = {best}")
     print(f"final_code = {final:.0f}")
     print(f"code_error_lsb = {abs(final - best):.0f}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
     # sanity: the sweep must reach the target's neighbourhood at mid-scale
     ratio = swing[15] / target

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the faults below were fixed in it. This table follows each
+finding into the design as built, with the run that covers it and what that run has shown so far. Every figure is
+from the schematic. "tt run" means ``signoff sim signoff/almond.toml BENCH --corner tt --samples 0`` at 4 and
+12 mA. The corners and mismatch samples come from CI's ``signoff run``, whose figures are listed under "Corner
+run" below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Result so far
+   * - R1
+     - The rail OTA's inputs near 0.4 to 1.0 V, where an NMOS pair is off and a PMOS pair cannot drive the pass gate
+     - blocker
+     - PMOS source followers lift TREP and V_TREF by about 1 V into an NMOS-pair five-transistor OTA (almond_rail)
+     - rail_loop prints the smallest of the OTA devices' V_DS - V_DSsat (``ota_saturation_margin_mv``)
+     - tt run: 551 mV at 4 mA, 446 mV at 12 mA, every OTA device saturated. Phase margin 86 and 88 degrees
+   * - R2
+     - M_TH's bias leaving through the replica's sink, so M_REP ran 25% low at 4 mA
+     - blocker
+     - M_TH's own sink at TREP, copied from a long-L diode fed by the same PMOS leg as M_TH (almond_bias, almond_replica)
+     - trim prints ``rep_current_error_pct``, M_REP's current against the output tail's current over 20 at balance
+     - tt run: 0.25% at 4 mA, 0.35% at 12 mA (limit 0.5%)
+   * - R3
+     - The tail dropping at the crossing instant and losing part of I_M
+     - blocker
+     - V_TREF set for the crossing instant (1.0 V design value), a wide-swing cascode tail whose bias tracks IMSET,
+       and decoupled tail gate lines
+     - link prints the tail's lowest voltage during the data (``tail_min_v``)
+     - tt run: 0.84 V at 4 mA, 0.72 V at 12 mA. ss_hot at 3.0 V and 12 mA is the binding case, see the corner run
+   * - R4
+     - Drain-induced vth shift between the dummy device at VDD and the VCSEL device, and the same in the replica
+     - blocker
+     - Dummy-side cascode at the pair's density, with its gate 0.3 V below VDD. M_REP's drain via a cascode at a tenth
+       of that density, which gives M_REP the output devices' balanced V_DS. M_TH is still a plain diode: the cascoded
+       M_TH was not built
+     - link crossing at 4 mA, trim code at every corner
+     - tt run: crossing 45.9% at 4 mA, trim code error 0. At the corners M_TH's V_DS differs from the output devices'
+       by up to 0.5 V (doc/device_figures.rst), which the corner run shows as trim code errors
+   * - R5
+     - A swing replica whose tail drained 0.5 to 0.7 V above PRE2's, and a 7:5 ratio for sqrt2
+     - blocker
+     - Swing replica of 5 of PRE2's 41 units, load of 41 rsil units tapped 29 down (almond_preamp2)
+     - trim prints sqrt2 (RAIL - SWREP) against the swing at every code, and their largest gap
+       (``swing_replica_error_lsb``)
+     - tt run: 0.048 LSB at 4 mA, 0.058 LSB at 12 mA (limit 0.3 LSB)
+   * - R6
+     - A DC sweep with the AC coupling open sees no swing, and an extracted netlist has no vth to read
+     - blocker
+     - The trim bench drives a floating DC source through 50 ohm at both polarities, reads vth from a bench-owned
+       device of the VCSEL-side geometry at its node voltages (no mismatch on it), and exits non-zero when the swing at
+       code 15 is below 0.8 sqrt2 V_OV
+     - trim at every corner (``swing_code15_ratio``)
+     - tt run: 1.02 at 4 mA, 1.00 at 12 mA
+   * - R7
+     - Comparator offset, replica mismatch and M_TH drift together failing the six-sample trim row about one time in three
+     - blocker
+     - Comparator with a static pre-amplifier (design target 0.5 mV), M_TH at four times M_REP's area and M_REP's
+       length, M_TH at a beta multiplier's density, half-LSB step while calibrating
+     - comparator (20 samples), trim_code_mismatch (6 samples at 4 and 12 mA)
+     - Comparator sigma 0.560 mV (tt, 20 samples). trim_code_mismatch not met, see the corner run and signoff/pending.
+       The 30-sample make target is not written yet
+   * - R8
+     - At ss_cold, 4 mA, the off gate's 2% point lies 22 mV above vth, and the errors used 25 mV
+     - major
+     - Budget line, with R4 and R7
+     - link at ss_cold, 4 mA (``off_pct``). The run with the code forced 2 LSB low is not built yet
+     - tt run: 2.02% at 4 mA (the row is judged at ss_cold only), see the corner run
+   * - R9
+     - The runs implied by the limits took 199 CPU minutes
+     - major
+     - link and trim start from the operating point with reset held, the startup bench owns the supply ramp,
+       calibration runs with idle data, and the link transient lets PWL breakpoints set its step
+     - CPU time of each bench from one whole CI run
+     - See the corner run
+
+Corner run
+----------
+
+These figures come from ``signoff run signoff/almond.toml`` as ``.ci/run`` runs it in a clean clone (schematic,
+4 and 12 mA at each corner, six mismatch samples at tt). The whole run took 8 min 47 s on 8 cores, 67 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Crossing, 4 / 12 mA (%)
+     - 45.9 / 50.3
+     - 46.9 / 54.6
+     - 48.0 / 53.5
+     - 46.0 / 49.4
+   * - Eye height, 4 / 12 mA (%)
+     - 91.9 / 91.1
+     - 92.2 / 75.1
+     - 90.7 / 70.5
+     - 88.7 / 93.3
+   * - Rise / fall at 12 mA (ps)
+     - 129 / 157
+     - 145 / 126
+     - 215 / 173
+     - 103 / 141
+   * - Trim code error, 4 / 12 mA (LSB)
+     - 0 / 0
+     - 4 / 2
+     - 8 / 3
+     - 12 / 6
+   * - Rail loop phase margin, 4 / 12 mA (deg)
+     - 86.3 / 87.7
+     - 89.4 / 92.1
+     - 88.5 / 97.7
+     - 84.6 / 85.8
+   * - Current loop phase margin, 4 / 12 mA (deg)
+     - 76.2 / 73.6
+     - 78.9 / 77.6
+     - 74.9 / 71.3
+     - 77.6 / 75.2
+   * - Start-up, 4 / 12 mA (us)
+     - 0.35 / 0.52
+     - 1.16 / 1.68
+     - 1.57 / 2.52
+     - 0.16 / 0.15
+
+Calibration takes 32 cycles everywhere. The off-side current at ss_cold, 4 mA is 1.27% of I_M (limit 2%), and the
+supply current at tt, 12 mA is 11.1 mA (limit 18 mA). Across the six mismatch samples the crossing spans 43.5 to
+47.5% at 4 mA and 47.5 to 51.9% at 12 mA, and the trim code error reaches 7 LSB at 4 mA and 5 LSB at 12 mA. Those
+rows, and the trim code at the corners, stay in signoff/pending.
+
+The trim code errors at the corners follow from M_TH, as doc/device_figures.rst predicts. M_TH is a plain diode, so
+its V_DS is its own V_GS and not the output devices' balanced V_DS, and its beta multiplier holds V_GS at vth only at
+the typical corner. Both move the overdrive that the comparator sees, and the search follows it.
+
+For R9, each deck bench logs its elapsed time (``rusage time``, single-threaded, so close to its CPU time) and the
+trim bench prints ``simulation_cpu_s``. The first whole run was made before those lines were added, and the
+per-bench figures of the next one are listed under "CPU time of each bench" below.

@@ -1,0 +1,70 @@
+# Almond
+
+Almond is a 1.25 Gb/s VCSEL modulation driver IP for IHP SG13G2. It is built from the kit's sg13_hv devices, runs
+from a 3.0 to 3.6 V supply over -40 to 85 C, and switches a modulation current I_M of 4 to 12 mA between a VCSEL
+and a 50 ohm dummy. It holds the crossing of the VCSEL-current eye near 50% by pulse-width-optimizing current
+setting. A replica of the output device measures its overdrive V_GS - V_TH, a V-to-I loop sets the second
+pre-amplifier's swing to sqrt2 times that overdrive, and a 5-bit trim found by a successive-approximation search
+at start-up removes what the loop gets wrong.
+
+```
+ DIN_P/N ─(AC, 50 ohm to RAIL)─ PRE1 ──► PRE2 ──G_P/G_N──► output pair ──► OUT_P ─ pad ─ VCSEL
+                                  ▲        ▲   │ SWREP        │ tail = 100 x IMSET
+                                  │        │   │              └─ cascode ─► OUT_N ─ pad ─ 50 ohm
+ RAIL ◄── rail regulator ◄─ TREP ─┴─ replica ──┼── VOVN ──► comparator ──► CMP_OUT ──► almond_cal
+ (cap_cmim)  (OTA, PMOS pass)   (M_REP, I_M/20) │             ▲ CMP_CLK ◄───────────────┤
+                                      VG_D ◄── current loop (Miller op-amp, R_SET, DAC) ◄─ TRIM[4:0], DONE
+```
+
+Both pre-amplifiers hang their loads from RAIL. The rail regulator holds the replica's source at V_TREF, which puts
+RAIL one balanced V_GS above it, so the on-side output gate sits where the replica says it should. The current loop
+forces RAIL - VOVN, the replica's overdrive, across R_SET and mirrors that current into PRE2's tail, so the output
+pair sees a swing of sqrt2 V_OV (1 + t), with t from -15% at code 0 to +15% at code 31. After reset the calibration
+logic compares a half-size copy of PRE2's swing against the overdrive and decides the five trim bits MSB first.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet) and from `signoff sim signoff/almond.toml link trim
+--corner tt --samples 0`, which runs each bench at the typical corner (3.3 V, 27 C) at 4 and 12 mA. The corners and
+mismatch are in doc/design_review.rst and in the output of CI.
+
+| Row | Limit | 4 mA | 12 mA |
+|---|---|---|---|
+| Eye height, share of I_M | 70% or more | 91.9% | 91.1% |
+| Eye crossing | 45 to 55% | 45.9% | 50.3% |
+| 20-80% rise / fall | 250 ps or less at 12 mA | 96 / 141 ps | 129 / 157 ps |
+| Calibration, cycles of 10 MHz from reset release | 40 or fewer | 32 | 32 |
+| Final code against the 32-code sweep's best | 2 LSB or less | 0 (code 13) | 0 (code 15) |
+| Supply current excluding I_M | 18 mA or less at 12 mA | 8.0 mA | 11.1 mA |
+| Off-side current, share of I_M (the row is at ss_cold) | 2% or less at 4 mA | 2.02% | 1.99% |
+
+A link run takes about 1.5 CPU minutes (the `user` time of the run above, 2 min 57 s for both currents).
+
+## Use
+
+The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Python 3.11 with numpy and pytest,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a run whose
+last line reads `SIGNOFF PASS` is signed off.
+
+Run the link bench at the typical corner:
+
+    make && signoff sim signoff/almond.toml link --corner tt --samples 0
+
+Run the tests:
+
+    make test
+
+`.ci/run` builds everything, runs the tests and `signoff run` on each configuration in signoff/, and prints
+signoff/pending, the list of what is not met or not built yet.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and almond_top.sp, which joins them |
+| rtl/ | almond_cal, the calibration logic, and its d_cosim wrapper |
+| benches/ | the sign-off benches (link, trim, comparator, rail_loop, current_loop, startup), the device bench and the PRBS7 source |
+| almond/ | the eye measurement used by the link bench |
+| tests/ | pytest tests of the eye measurement and of the logic through d_cosim |
+| doc/ | device figures, design review, design failures, comparator notes |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
