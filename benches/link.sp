@@ -1,4 +1,4 @@
-* Almond link bench: calibration through d_cosim, then one PRBS7 period into the VCSEL
+* Almond link bench, calibration through d_cosim and then one PRBS7 period into the VCSEL
 .include ../circuits/almond_top.sp
 .include include/vcsel.sp
 .include prbs7.inc

@@ -1,4 +1,4 @@
-* Almond start-up: supply ramp from 0 V, settling of RAIL, PRE2's tail and the bias
+* Almond start-up from a supply ramp
 .include ../circuits/almond_top.sp
 .include include/vcsel.sp
 .param vdd=3.3 dvdd=1.2 imod=0.012

@@ -1,8 +1,8 @@
-* Almond bias: mirrors of IBIAS, the cascode and tail references, and M_TH's beta multiplier
+* Almond bias, with the cascode and tail references and M_TH's beta multiplier
 .subckt almond_bias IBIAS VBP VCASN VTREF VPTH VNTH VDD VSS
 
 * IBIAS diode, the NMOS unit and gate line of every NMOS sink
-* 10u/1u at 50 uA; every NMOS sink in the IP uses L = 1u and W in 10u per 50 uA
+* 10u/1u at 50 uA. Every NMOS sink in the IP uses L = 1u and 10u of W per 50 uA.
 xmnb IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS unit
@@ -22,7 +22,7 @@ xrt VTREF VSS VSS rppd w=0.5u l=73u
 xct VTREF VSS cap_cmim w=10u l=10u
 
 * beta multiplier of M_TH's device
-* K = 4; R_BETA sets the density at which V_GS meets vth
+* K = 4, and R_BETA sets the density at which M_TH's V_GS meets vth at tt
 xmb1 NB1 NB1 VSS VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
 xmb2 VPTH NB1 SB VSS sg13_hv_nmos w=352u l=0.45u ng=32 as=70.18p ad=66.88p ps=386.8u pd=364.2u
 xrbeta SB VSS VSS rppd w=0.5u l=6u

@@ -21,7 +21,7 @@ xrn5 RN4 G_N VSS rsil w=2u l=7u
 * tail slave, 41 units of VG_D's diode
 xmt TAIL VG_D VSS VSS sg13_hv_nmos w=410u l=1u ng=41 as=79.4p ad=79.4p ps=435.9u pd=435.9u
 
-* swing replica: 5 of the 41 units of one half, fully on
+* swing replica, 5 of the 41 units of one half, fully on
 * Its load is 41 units, so it drops the full swing, and SWREP is tapped 29 units down.
 xmr DREP RAIL TREP2 VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
 xmrt TREP2 VG_D VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u

@@ -1,4 +1,4 @@
-* Almond rail regulator: holds the replica source at V_TREF by driving RAIL
+* Almond rail regulator
 .subckt almond_rail FB VTREF RAIL VBN VBP VDD VSS
 
 * input followers

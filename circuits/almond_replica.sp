@@ -5,7 +5,7 @@
 * W_out/10 at I_M/20 puts it at the pair's balanced current density
 xmrep DREP RAIL TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45.36u pd=22.76u
 * Cascode at a tenth of the pair's density, so DREP sits about 0.7 V_OV above the output drains
-* and M_REP sees their balanced V_DS; V_OV moves by 5% between V_DS of 0.34 and 0.68 V.
+* and M_REP sees their balanced V_DS. V_OV moves by 5% between V_DS of 0.34 and 0.68 V.
 xmrepc VDD VCASN DREP VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
 
 * tail copy, 1/20 of the output tail
@@ -13,7 +13,7 @@ xmtcr TREP VTC TBR VSS sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36
 xmtr TBR IMSET VSS VSS sg13_hv_nmos w=160u l=0.5u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
 
 * threshold device
-* M_REP's length, four times its area; at the beta multiplier's density V_GS sits at vth
+* M_REP's length at four times its area, biased where V_GS meets vth
 xmth VOVN VOVN TREP VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
 xmthp VOVN VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

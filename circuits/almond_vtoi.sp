@@ -1,8 +1,8 @@
-* Almond current-setting loop: V_OV across R_SET, the trim DAC, and VG_D for PRE2
+* Almond current-setting loop with its trim DAC
 .subckt almond_vtoi RAIL VOVN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE VG_D OPOUT GSET VBN VDD DVDD VSS
 
 * R_SET, rsil like R_L so their temperature coefficients cancel
-* 2.24k puts the sweep's best code near mid-scale; PRE2's tail is 20.5 times VG_D's diode
+* 2.24k puts the sweep's best code near mid-scale with PRE2's tail at 20.5 times VG_D's diode
 xrset RAIL SET VSS rsil w=0.5u l=164.4u
 
 * op-amp first stage
@@ -25,7 +25,8 @@ xmset SET GSET SREF VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u p
 xmd SREF SREF VSS VSS sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 
 * trim DAC, units of 2u/2u, 100 in the diode
-* 85 fixed units plus code units: (0.85 + code/100) of the R_SET current, half a unit more while calibrating
+* 85 fixed units plus the code gives (0.85 + code/100) of the R_SET current, and half a unit
+* more flows while calibrating
 xmfix SUM SREF VSS VSS sg13_hv_nmos w=170u l=2u ng=10 as=37.4p ad=32.3p ps=208.4u pd=173.8u
 xmb0 DB0 SREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsb0 SUM T0H DB0 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -50,8 +50,13 @@ Crossing pulled low by the tail capacitance
 With a 3200u cascode at TAIL the crossing at 4 mA was 41 to 43%. Swapping the tail for an ideal current source
 gave 54%, and adding capacitance back to that ideal tail took off about 4 points per 0.25 pF. The cascode at
 TAIL is now 800u at minimum length, with the width moved to the bottom device whose drain is isolated from
-TAIL, and the crossing rose to 45.8% at 4 mA and 46.3% at 12 mA (edge deck with a fixed code). The remaining
-margin at 4 mA is small, and the corners will show whether it holds.
+TAIL, and the crossing rose to 45.8% at 4 mA and 46.3% at 12 mA (edge deck with a fixed code).
+
+Two more points came from the drains. The dummy cascode's gate 0.6 V below VDD held DUM high enough that the dummy
+device won through DIBL, and 0.3 V took the crossing at 12 mA from 42 to 48%. The VCSEL network also loads OUT_P more
+than the cascode loads DUM, so the VCSEL-side device is now 10% wider than the dummy-side one (231u against 209u,
+the same total), which added 1.1 to 1.6 points at every corner in the edge deck. The link bench at tt then gave
+45.9% at 4 mA and 50.3% at 12 mA.
 
 Current loop unstable at 12 mA
 ------------------------------
@@ -79,3 +84,16 @@ The trim bench is a command, and signoff fills in $ROOT only in its own decks, s
 "$ROOT/build/almond_cal_cosim.so", failed to load it, and the run went on with the logic absent. Its log line
 matched none of the bench's error patterns. The bench now substitutes the path itself and fails on
 "failed to load" and "cannot open".
+
+Comparator decisions lost to its own kick
+-----------------------------------------
+The first comparator met its offset row on its own bench, with both inputs behind 5 kohm, but in the link bench the
+search ended at code 31 at both currents. When its StrongARM tail turned on, the 256 um by 10 um input pair pulled VOVN
+from 1.81 to 0.96 V and SWREP to 1.42 V, because M_TH's diode and the swing replica's rsil ladder are different
+source impedances, and every decision came out 0. A static pre-amplifier now sits in front of the latch, so the large
+pair draws no charge at the strobe, and the search ends on codes 13 and 15 at tt (doc/comparator.rst).
+
+Comparator bench stopping at a strobe edge
+------------------------------------------
+One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a different sample in each of two runs.
+The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.

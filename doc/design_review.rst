@@ -86,7 +86,8 @@ Corner run
 ----------
 
 These figures come from ``signoff run signoff/almond.toml`` as ``.ci/run`` runs it in a clean clone (schematic,
-4 and 12 mA at each corner, six mismatch samples at tt). The whole run took 8 min 47 s on 8 cores, 67 CPU minutes.
+4 and 12 mA at each corner, six mismatch samples at tt), first on the commit before the run times were logged.
+The final CI run gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +142,45 @@ The trim code errors at the corners follow from M_TH, as doc/device_figures.rst 
 its V_DS is its own V_GS and not the output devices' balanced V_DS, and its beta multiplier holds V_GS at vth only at
 the typical corner. Both move the overdrive that the comparator sees, and the search follows it.
 
-For R9, each deck bench logs its elapsed time (``rusage time``, single-threaded, so close to its CPU time) and the
-trim bench prints ``simulation_cpu_s``. The first whole run was made before those lines were added, and the
-per-bench figures of the next one are listed under "CPU time of each bench" below.
+For R9, each deck bench logs ngspice's analysis time (``rusage time``, single-threaded, so close to its CPU time)
+and the trim bench prints ``simulation_cpu_s``, the CPU time of its ngspice runs. The table reads them from the logs
+of the final CI run (8 min 32 s on 8 cores, 65 CPU minutes in all, including the model loads that the analysis time
+leaves out).
+
+CPU time of each bench
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (s)
+     - Together (s)
+   * - link
+     - 20
+     - 53 to 82
+     - 1321
+   * - trim
+     - 20
+     - 64 to 117
+     - 1847
+   * - comparator
+     - 20
+     - 14 to 19
+     - 328
+   * - startup
+     - 8
+     - 11 to 14
+     - 100
+   * - rail_loop
+     - 8
+     - 2 to 5
+     - 27
+   * - current_loop
+     - 8
+     - 2 to 5
+     - 28
+
+The trim bench is the longest, because its 65 DC operating points of the whole driver cost as much as its
+calibration transient.

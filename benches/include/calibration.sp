@@ -1,5 +1,5 @@
 * Calibration clock, reset and almond_cal through d_cosim, driving the IP's logic pins through 1k
-* Reset is released at 120 ns; the first clock edge after it, at 150 ns, is cycle 1.
+* Reset is released at 120 ns, and the first clock edge after it, at 150 ns, is cycle 1.
 
 vclk clk_source 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clk_source clk 1k

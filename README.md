@@ -38,7 +38,8 @@ mismatch are in doc/design_review.rst and in the output of CI.
 | Supply current excluding I_M | 18 mA or less at 12 mA | 8.0 mA | 11.1 mA |
 | Off-side current, share of I_M (the row is at ss_cold) | 2% or less at 4 mA | 2.02% | 1.99% |
 
-A link run takes about 1.5 CPU minutes (the `user` time of the run above, 2 min 57 s for both currents).
+In CI a link run's analysis takes 53 to 82 s of one core (doc/design_review.rst), and the whole of `.ci/run`
+took 8.5 minutes on 8 cores.
 
 ## Use
 
