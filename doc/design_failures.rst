@@ -91,7 +91,7 @@ The first comparator met its offset row on its own bench, with both inputs behin
 search ended at code 31 at both currents. When its StrongARM tail turned on, the 256 um by 10 um input pair pulled VOVN
 from 1.81 to 0.96 V and SWREP to 1.42 V, because M_TH's diode and the swing replica's rsil ladder are different
 source impedances, and every decision came out 0. A static pre-amplifier now sits in front of the latch, so the large
-pair draws no charge at the strobe, and the search ends on codes 13 and 15 at tt (doc/comparator.rst).
+pair draws no charge at the strobe, and the search ends on codes 13 and 15 at tt (Calibration comparator, Circuit).
 
 Comparator bench stopping at a strobe edge
 ------------------------------------------

@@ -44,7 +44,7 @@ run" below.
        M_TH was not built
      - link crossing at 4 mA, trim code at every corner
      - tt run: crossing 45.9% at 4 mA, trim code error 0. At the corners M_TH's V_DS differs from the output devices'
-       by up to 0.5 V (doc/device_figures.rst), which the corner run shows as trim code errors
+       by up to 0.5 V (Output device figures, trim budget), which the corner run shows as trim code errors
    * - R5
      - A swing replica whose tail drained 0.5 to 0.7 V above PRE2's, and a 7:5 ratio for sqrt2
      - blocker
@@ -138,7 +138,7 @@ supply current at tt, 12 mA is 11.1 mA (limit 18 mA). Across the six mismatch sa
 47.5% at 4 mA and 47.5 to 51.9% at 12 mA, and the trim code error reaches 7 LSB at 4 mA and 5 LSB at 12 mA. Those
 rows, and the trim code at the corners, stay in signoff/pending.
 
-The trim code errors at the corners follow from M_TH, as doc/device_figures.rst predicts. M_TH is a plain diode, so
+The trim code errors at the corners follow from M_TH, as the trim budget in Output device figures predicts. M_TH is a plain diode, so
 its V_DS is its own V_GS and not the output devices' balanced V_DS, and its beta multiplier holds V_GS at vth only at
 the typical corner. Both move the overdrive that the comparator sees, and the search follows it.
 

@@ -53,7 +53,9 @@ Choice of L_out and W_out
 -------------------------
 
 We use L_out = 0.45 um and W_out = 220 um (22 fingers of 10 um). The width follows from the off-side budget,
-which wants V_OV near 0.24 V at I_M/2 = 2 mA in ss at -40 C: 0.353 V x sqrt(100/220) = 0.238 V. At 0.6 um the
+which wants V_OV near 0.24 V at I_M/2 = 2 mA in ss at -40 C: 0.353 V x sqrt(100/220) = 0.238 V. The pair as built
+splits the 440 um as 231 um on the VCSEL side and 209 um on the dummy side, which keeps the balanced density and
+moves the crossing up by 1 to 1.5 points (Design failures, "Crossing pulled low by the tail capacitance"). At 0.6 um the
 same overdrive needs 320 um, and at 0.7 um 390 um, which would put 1.9 to 2.7 times the gate charge on PRE2 and
 raise its current beyond the supply budget. The price of the short length is the drain-induced shift, 22.6 mV
 per volt at 0.45 um, which the dummy-side cascode and the replica's drain level have to keep small.
@@ -68,7 +70,7 @@ What the plan had wrong
   density of 12 mA, V_OV is 0.470 V at V_DS 0.34 V and 0.447 V at 0.68 V (tt, 27 C), while vth moves by only
   8 mV. The plan held M_REP's drain at the output drains' level, which left M_REP 0.3 V short of the output
   devices' V_DS and put V_OV 23 mV high. The replica's cascode now runs at a tenth of the pair's density, so
-  M_REP sees the output devices' balanced V_DS instead (doc/design_failures.rst).
+  M_REP sees the output devices' balanced V_DS instead (Design failures, "Replica overdrive 23 mV high").
 * V_SB barely moves the overdrive at fixed current: 0.470 to 0.475 V from V_SB 0.73 to 1.2 V.
 
 Headroom at 3.0 V, 12 mA, VCSEL side (14 mA)
@@ -134,4 +136,4 @@ The last systematic line is a fault of the present replica, found while redoing 
 diode, so its V_DS is its own V_GS, while the output devices' balanced V_DS runs from about 0.41 V (3.0 V,
 4 mA, ss_cold) to about 1.0 V (3.6 V, 4 mA). At the typical corner the two agree within 0.1 V, about 0.5 LSB. A cascoded
 M_TH, as the plan asked, was not built, and the trim_code rows at the corners stay open until it is
-(doc/design_review.rst, R4).
+(Design review, R4).

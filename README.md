@@ -26,7 +26,7 @@ logic compares a half-size copy of PRE2's swing against the overdrive and decide
 
 All figures are from the schematic (no block is drawn yet) and from `signoff sim signoff/almond.toml link trim
 --corner tt --samples 0`, which runs each bench at the typical corner (3.3 V, 27 C) at 4 and 12 mA. The corners and
-mismatch are in doc/design_review.rst and in the output of CI.
+mismatch are in the design review's corner run and in the output of CI.
 
 | Row | Limit | 4 mA | 12 mA |
 |---|---|---|---|
@@ -38,7 +38,7 @@ mismatch are in doc/design_review.rst and in the output of CI.
 | Supply current excluding I_M | 18 mA or less at 12 mA | 8.0 mA | 11.1 mA |
 | Off-side current, share of I_M (the row is at ss_cold) | 2% or less at 4 mA | 2.02% | 1.99% |
 
-In CI a link run's analysis takes 53 to 82 s of one core (doc/design_review.rst), and the whole of `.ci/run`
+In CI a link run's analysis takes 53 to 82 s of one core (design review, CPU time of each bench), and the whole of `.ci/run`
 took 8.5 minutes on 8 cores.
 
 ## Use
