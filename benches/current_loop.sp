@@ -2,39 +2,14 @@
 .include include/vcsel.sp
 .param vdd=3.3 dvdd=1.2 imod=0.012
 
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-ibias vdd ibias 50u
-imset vdd imset {imod/100}
-vld vld 0 {vdd}
-.include include/outputs.sp
+.include include/loop_blocks.sp
 
-* inputs idle through 50 ohm each, DC-coupled
-rsrcp mid dinp 50
-rsrcn mid dinn 50
-cmid mid 0 10n
+* the other loop closed
+vclose fb trep 0
 
-* trim at mid-scale, logic idle, through 1k
-vlogic_high logic_high 0 {dvdd}
-rt4 logic_high trim4 1k
-rt0 trim0 0 1k
-rt1 trim1 0 1k
-rt2 trim2 0 1k
-rt3 trim3 0 1k
-rdone done 0 1k
-rclk cmp_clk 0 1k
-
-* the blocks of almond_top, with the injection between OPOUT and GSET
-xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
-xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
-xout outp outn g_p g_n imset vtc vcasn vdd 0 almond_output_stage
-xrep rail trep vovn imset vtc vcasn vpth vnth vdd 0 almond_replica
-xrail trep vtref rail ibias vbp vdd 0 almond_rail
-xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d opout gset ibias vdd dvdd 0 almond_vtoi
+* probe between OPOUT and GSET
 vinj gset opout dc 0 ac 1
 iinj 0 opout dc 0 ac 0
-xcmp swrep vovn cmp_clk cmp_out ibias vdd dvdd 0 almond_comparator
-xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
 
 .control
 set num_threads=1

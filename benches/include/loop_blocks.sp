@@ -1,0 +1,33 @@
+* The blocks of almond_top with both loops open: FB apart from TREP, and GSET apart from OPOUT
+* A loop bench closes the loop it does not measure and breaks the other with its probe.
+
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias vdd ibias 50u
+imset vdd imset {imod/100}
+vld vld 0 {vdd}
+.include outputs.sp
+
+* inputs idle through 50 ohm each, DC-coupled
+rsrcp mid dinp 50
+rsrcn mid dinn 50
+cmid mid 0 10n
+
+* trim at mid-scale, logic idle, through 1k
+vlogic_high logic_high 0 {dvdd}
+rt4 logic_high trim4 1k
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rdone done 0 1k
+rclk cmp_clk 0 1k
+
+xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
+xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
+xout outp outn g_p g_n imset vtc vcasn vdd 0 almond_output_stage
+xrep rail trep vovn imset vtc vcasn vpth vnth vdd 0 almond_replica
+xrail fb vtref rail ibias vbp vdd 0 almond_rail
+xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d opout gset ibias vdd dvdd 0 almond_vtoi
+xcmp swrep vovn cmp_clk cmp_out ibias vdd dvdd 0 almond_comparator
+xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
