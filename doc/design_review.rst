@@ -22,7 +22,8 @@ run" below.
      - blocker
      - PMOS source followers lift TREP and V_TREF by about 1 V into an NMOS-pair five-transistor OTA (almond_rail)
      - rail_loop prints the smallest of the OTA devices' V_DS - V_DSsat (``ota_saturation_margin_mv``)
-     - tt run: 551 mV at 4 mA, 446 mV at 12 mA, every OTA device saturated. Phase margin 86 and 88 degrees
+     - tt run: 551 mV at 4 mA, 446 mV at 12 mA. Corner run: every OTA device saturated, least margin 26 mV at
+       ss_hot, 12 mA, where the pass device has 0.54 V. Phase margin 85 to 98 degrees
    * - R2
      - M_TH's bias leaving through the replica's sink, so M_REP ran 25% low at 4 mA
      - blocker
@@ -184,3 +185,21 @@ CPU time of each bench
 
 The trim bench is the longest, because its 65 DC operating points of the whole driver cost as much as its
 calibration transient.
+
+Changes against the plan
+------------------------
+
+The first cut departs from the reviewed plan in these points. They change the architecture, so they need the same
+review before the corners are closed.
+
+* The comparator has a static pre-amplifier in front of the StrongARM latch, fed from the IBIAS gate line, so
+  almond_comparator has an IBIAS port (Design failures, "Comparator decisions lost to its own kick").
+* almond_top has a DONE input from almond_cal. It switches off the half-LSB trial step in the DAC, which the plan
+  asked for without naming a pin.
+* The output tail's cascode gate comes from a wide-swing bias branch fed by a copy of IMSET, and both tail gate lines
+  are decoupled, in place of the resistor-biased reference (Design failures, "Tail current following the data").
+* M_REP's drain sits about 0.7 V_OV above the output drains, not at their level, so that M_REP has their V_DS.
+* The output pair is 231 um on the VCSEL side and 209 um on the dummy side.
+* The current loop's op-amp has an NMOS input pair driven directly by SET and VOVN, without input level shifters.
+  In the corner run the current_loop bench holds SET within 0.1 mV of VOVN at every corner and current.
+* M_TH is a plain diode, not the cascoded diode of the plan (R4 above).
