@@ -145,8 +145,8 @@ the typical corner. Both move the overdrive that the comparator sees, and the se
 
 For R9, each deck bench logs ngspice's analysis time (``rusage time``, single-threaded, so close to its CPU time)
 and the trim bench prints ``simulation_cpu_s``, the CPU time of its ngspice runs. The table reads them from the logs
-of the final CI run (8 min 32 s on 8 cores, 65 CPU minutes in all, including the model loads that the analysis time
-leaves out).
+of the final CI run (9 min 25 s on 8 cores, 72 CPU minutes in all, including the model loads that the analysis time
+leaves out). Two earlier whole runs took 8.5 to 8.8 minutes, so the figures move by 10 to 20% with the machine's load.
 
 CPU time of each bench
 ----------------------
@@ -160,28 +160,28 @@ CPU time of each bench
      - Together (s)
    * - link
      - 20
-     - 53 to 82
-     - 1321
+     - 66 to 85
+     - 1487
    * - trim
      - 20
-     - 64 to 117
-     - 1847
+     - 88 to 137
+     - 2105
    * - comparator
      - 20
-     - 14 to 19
-     - 328
+     - 12 to 17
+     - 292
    * - startup
      - 8
-     - 11 to 14
-     - 100
+     - 14 to 19
+     - 128
    * - rail_loop
      - 8
      - 2 to 5
-     - 27
+     - 25
    * - current_loop
      - 8
-     - 2 to 5
-     - 28
+     - 3 to 6
+     - 33
 
 The trim bench is the longest, because its 65 DC operating points of the whole driver cost as much as its
 calibration transient.

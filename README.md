@@ -38,8 +38,8 @@ mismatch are in the design review's corner run and in the output of CI.
 | Supply current excluding I_M | 18 mA or less at 12 mA | 8.0 mA | 11.1 mA |
 | Off-side current, share of I_M (the row is at ss_cold) | 2% or less at 4 mA | 2.02% | 1.99% |
 
-In CI a link run's analysis takes 53 to 82 s of one core (design review, CPU time of each bench), and the whole of `.ci/run`
-took 8.5 minutes on 8 cores.
+In CI a link run's analysis takes 66 to 85 s of one core (design review, CPU time of each bench), and the whole of
+`.ci/run` took 9.4 minutes on 8 cores.
 
 ## Use
 
