@@ -13,19 +13,7 @@ bimset vdd imset i = {imod/100} * min(1, v(vdd) / 2)
 vld vld 0 pwl(0 0 1u {vdd})
 .include include/outputs.sp
 
-* inputs idle through 50 ohm each, DC-coupled
-rsrcp mid dinp 50
-rsrcn mid dinn 50
-cmid mid 0 10n
-
-* trim at mid-scale, logic idle
-rt4 dvdd trim4 1k
-rt0 trim0 0 1k
-rt1 trim1 0 1k
-rt2 trim2 0 1k
-rt3 trim3 0 1k
-rdone done 0 1k
-rclk cmp_clk 0 1k
+.include include/idle.sp
 
 xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
 

@@ -8,20 +8,7 @@ imset vdd imset {imod/100}
 vld vld 0 {vdd}
 .include outputs.sp
 
-* inputs idle through 50 ohm each, DC-coupled
-rsrcp mid dinp 50
-rsrcn mid dinn 50
-cmid mid 0 10n
-
-* trim at mid-scale, logic idle, through 1k
-vlogic_high logic_high 0 {dvdd}
-rt4 logic_high trim4 1k
-rt0 trim0 0 1k
-rt1 trim1 0 1k
-rt2 trim2 0 1k
-rt3 trim3 0 1k
-rdone done 0 1k
-rclk cmp_clk 0 1k
+.include idle.sp
 
 xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
 xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
