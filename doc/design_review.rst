@@ -145,8 +145,10 @@ the typical corner. Both move the overdrive that the comparator sees, and the se
 
 For R9, each deck bench logs ngspice's analysis time (``rusage time``, single-threaded, so close to its CPU time)
 and the trim bench prints ``simulation_cpu_s``, the CPU time of its ngspice runs. The table reads them from the logs
-of the final CI run (9 min 25 s on 8 cores, 72 CPU minutes in all, including the model loads that the analysis time
-leaves out). Two earlier whole runs took 8.5 to 8.8 minutes, so the figures move by 10 to 20% with the machine's load.
+of one whole CI run (9 min 25 s on 8 cores, 72 CPU minutes in all, including the model loads that the analysis time
+leaves out). Two earlier whole runs took 8.5 to 8.8 minutes, and the last run, after the loop and start-up benches came to
+share their idle pins, gave link runs of 56 to 81 s with the same sign-off figures, so the times move by 10 to 20%
+with the machine's load.
 
 CPU time of each bench
 ----------------------
