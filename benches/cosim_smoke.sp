@@ -1,5 +1,5 @@
 * Almond calibration logic through d_cosim against a behavioural comparator
-.param dvdd=1.2 target=19
+.param dvdd=1.2 target=19.3
 
 vdvdd dvdd 0 {dvdd}
 
@@ -11,9 +11,11 @@ vrst rst_source 0 pulse(0 {dvdd} 520n 2n 2n 1 2)
 rrst rst_source rst_n 1k
 crst rst_n 0 50f
 
-* behavioural comparator
+* behavioural DAC and comparator
+* The swing is code + 1/2 once DONE is high, as in almond_vtoi, and the target is in the same units.
 bcode code 0 v=(16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / {dvdd}
-bcmp cmp_source 0 v={dvdd/2} * (1 + tanh(20 * (v(code) - {target} - 0.5)))
+bswing swing 0 v=v(code) + 0.5 * v(done) / {dvdd}
+bcmp cmp_source 0 v={dvdd/2} * (1 + tanh(20 * (v(swing) - {target})))
 rcmp cmp_source cmp 1k
 ccmp cmp 0 50f
 

@@ -9,7 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = range(32)
+sys.path.insert(0, str(ROOT))
+
+from almond.trim import CODES, TrimError, balance_point, best_code, code_error, read_codes, read_table, read_values  # noqa: E402
+
 SETTLED_NS = 3550
 
 DUT = """\
@@ -33,10 +36,52 @@ rsrcn srcn dinn 50
 xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
 """
 
-SWEEP = """\
-* Almond trim bench, DC sweep of the 32 codes
+BALANCE = """\
+* Almond trim bench, balance sweep of the output pair at mid-scale
 {dut}
-* logic pins through 1k
+{pins}
+.control
+set num_threads=1
+dc vin -0.3 0.3 5m
+let drive = v(srcp) - v(srcn)
+let current_p = i(vsensep)
+let current_n = i(vsensen)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata balance.txt drive current_p current_n
+.endc
+.end
+"""
+
+SWEEP = """\
+* Almond trim bench, the balance point and the DC sweep of the 32 codes
+{dut}
+{pins}
+* bench-owned reference of the output device, at the VCSEL-side device's node voltages, without mismatch
+erefd refd 0 outp 0 1
+erefg refg 0 xdut.g_p 0 1
+erefs refs 0 xdut.xout.tail 0 1
+xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.89p ps=261u pd=239.4u
+
+.control
+set num_threads=1
+alter vin dc = {balance}
+op
+let vgs = v(xdut.g_p) - v(xdut.xout.tail)
+let vth = @n.xref.nsg13_hv_nmos[vth]
+let tail = i(vsensep) + i(vsensen)
+let imbalance = i(vsensep) - i(vsensen)
+let gate_split = v(xdut.g_p) - v(xdut.g_n)
+let vds_out = v(outp) - v(xdut.xout.tail)
+let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
+echo "balance vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out rep=$&rep"
+{codes}.endc
+.end
+"""
+
+PINS = """\
+* logic pins through 1k, code 16 and DONE high
 vtrim0 trim0_source 0 0
 vtrim1 trim1_source 0 0
 vtrim2 trim2_source 0 0
@@ -50,23 +95,6 @@ rtrim4 trim4_source trim4 1k
 vdone done_source 0 {{dvdd}}
 rdone done_source done 1k
 rclk cmp_clk 0 1k
-
-* bench-owned reference of the output device, at the VCSEL-side device's node voltages, without mismatch
-erefd refd 0 outp 0 1
-erefg refg 0 xdut.g_p 0 1
-erefs refs 0 xdut.xout.tail 0 1
-xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.89p ps=261u pd=239.4u
-
-.control
-set num_threads=1
-op
-let vgs = v(xdut.g_p) - v(xdut.xout.tail)
-let vth = @n.xref.nsg13_hv_nmos[vth]
-let tail = @n.xdut.xout.xmp.nsg13_hv_nmos[ids] + @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
-let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
-echo "balance vgs=$&vgs vth=$&vth tail=$&tail rep=$&rep"
-{codes}.endc
-.end
 """
 
 CALIBRATION = """\
@@ -111,70 +139,82 @@ def simulate(name, text, folder):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or ERRORS.search(log):
-        sys.exit(f"trim: ngspice failed in {name}, see {folder / (name + '.log')}")
+        raise TrimError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
     return log
-
-
-def number(pattern, text, what):
-    found = re.search(pattern, text)
-    if not found:
-        sys.exit(f"trim: no {what} in the log")
-    return [float(value) for value in found.groups()]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     dut = DUT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
-
-    dvdd = float(os.environ["SIGNOFF_DVDD"])
-    steps = []
-    for code in CODES:
-        alters = "\n".join(f"alter vtrim{bit} dc = {dvdd * (code >> bit & 1)}" for bit in range(5))
-        steps.append(CODE_STEP.format(alters=alters, code=code))
-    log = simulate("sweep", SWEEP.format(dut=dut, codes="".join(steps)), folder)
-    vgs, vth, tail, replica_current = number(r"balance vgs=(\S+) vth=(\S+) tail=(\S+) rep=(\S+)", log, "balance point")
-    highs = re.findall(r"(?m)^code (\d+) high=(\S+) replica=(\S+)$", log)
-    lows = re.findall(r"(?m)^code (\d+) low=(\S+)$", log)
-    if [int(row[0]) for row in highs] != list(CODES) or [int(row[0]) for row in lows] != list(CODES):
-        sys.exit("trim: the sweep log does not hold all 32 codes")
-    swing = [float(high[1]) - float(low[1]) for high, low in zip(highs, lows)]
-    replica = [float(high[2]) for high in highs]
-
-    # the code whose swing is closest to sqrt2 V_OV
-    overdrive = vgs - vth
-    target = math.sqrt(2) * overdrive
-    best = min(CODES, key=lambda code: abs(swing[code] - target))
-    lsb = (swing[31] - swing[0]) / 31
-    if lsb <= 0:
-        sys.exit(f"trim: the swing does not rise with the code ({swing[0]:.4f} V at 0, {swing[31]:.4f} V at 31)")
-
-    # signoff fills in $ROOT only in its own decks
-    logic = (ROOT / "benches/include/calibration.sp").read_text().replace("$ROOT", str(ROOT))
-    log = simulate("calibration", CALIBRATION.format(dut=dut, logic=logic, settled=SETTLED_NS), folder)
-    final, finished = number(r"calibrated code=(\S+) done=(\S+)", log, "calibrated code")
-    if finished != 1:
-        sys.exit("trim: calibration had not finished when the run ended")
-
-    print(f"v_ov_mv = {1000 * overdrive:.3f}")
-    print(f"target_swing_mv = {1000 * target:.3f}")
-    for code in CODES:
-        print(f"swing_code{code}_mv = {1000 * swing[code]:.3f}")
-        print(f"replica_code{code}_mv = {1000 * replica[code]:.3f}")
-    print(f"lsb_mv = {1000 * lsb:.4f}")
-    print(f"swing_replica_error_lsb = {max(abs(r - s) for r, s in zip(replica, swing)) / lsb:.3f}")
-    print(f"rep_current_error_pct = {100 * (replica_current / (tail / 20) - 1):.3f}")
-    print(f"best_code = {best}")
-    print(f"final_code = {final:.0f}")
-    print(f"code_error_lsb = {abs(final - best):.0f}")
-
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"simulation_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    try:
+        figures = measure(folder, dut, float(os.environ["SIGNOFF_DVDD"]))
+    except TrimError as error:
+        sys.exit(f"trim: {error}")
+    for name, value in figures:
+        print(f"{name} = {value}")
 
     # sanity: the sweep must reach the target's neighbourhood at mid-scale
-    ratio = swing[15] / target
-    print(f"swing_code15_ratio = {ratio:.4f}")
-    if ratio < 0.8:
-        sys.exit(f"trim: swing at code 15 is only {ratio:.3f} of sqrt2 V_OV, so the sweep saw no real swing")
+    ratio = dict(figures)["swing_code15_ratio"]
+    if float(ratio) < 0.8:
+        sys.exit(f"trim: swing at code 15 is only {ratio} of sqrt2 V_OV, so the sweep saw no real swing")
+
+
+def measure(folder, dut, dvdd):
+    pins = PINS.format()
+
+    # balance: equal drain currents, found by the floating data source
+    simulate("balance", BALANCE.format(dut=dut, pins=pins), folder)
+    sweep = read_table(folder / "balance.txt", ("drive", "current_p", "current_n"))
+    drive = balance_point(sweep["drive"], sweep["current_p"], sweep["current_n"])
+
+    # overdrive at balance, then both polarities of every code
+    steps = []
+    for code in range(CODES):
+        alters = "\n".join(f"alter vtrim{bit} dc = {dvdd * (code >> bit & 1)}" for bit in range(5))
+        steps.append(CODE_STEP.format(alters=alters, code=code))
+    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, codes="".join(steps)), folder)
+    point = read_values(log, "balance", ("vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "rep"))
+    swings, replicas = read_codes(log)
+
+    overdrive = point["vgs"] - point["vth"]
+    target = math.sqrt(2) * overdrive
+    best = best_code(swings, target)
+    lsb = (swings[-1] - swings[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise TrimError(f"the swing does not rise with the code ({swings[0]:.4f} V at 0, {swings[-1]:.4f} V at 31)")
+
+    # calibration; signoff fills in $ROOT only in its own decks
+    logic = (ROOT / "benches/include/calibration.sp").read_text().replace("$ROOT", str(ROOT))
+    log = simulate("calibration", CALIBRATION.format(dut=dut, logic=logic, settled=SETTLED_NS), folder)
+    calibrated = read_values(log, "calibrated", ("code", "done"))
+    if calibrated["done"] != 1:
+        raise TrimError("calibration had not finished when the run ended")
+    error = code_error(int(calibrated["code"]), best)
+
+    figures = [
+        ("balance_drive_mv", f"{1000 * drive:.3f}"),
+        ("balance_error_pct", f"{100 * point['imbalance'] / point['tail']:.4f}"),
+        ("gate_split_mv", f"{1000 * point['gate_split']:.3f}"),
+        ("vds_out_v", f"{point['vds_out']:.4f}"),
+        ("v_ov_mv", f"{1000 * overdrive:.3f}"),
+        ("target_swing_mv", f"{1000 * target:.3f}"),
+    ]
+    for code in range(CODES):
+        figures.append((f"swing_code{code}_mv", f"{1000 * swings[code]:.3f}"))
+        figures.append((f"replica_code{code}_mv", f"{1000 * replicas[code]:.3f}"))
+    figures += [
+        ("lsb_mv", f"{1000 * lsb:.4f}"),
+        ("swing_replica_error_lsb", f"{max(abs(r - s) for r, s in zip(replicas, swings)) / lsb:.3f}"),
+        ("rep_current_error_pct", f"{100 * (point['rep'] / (point['tail'] / 20) - 1):.3f}"),
+        ("best_code", f"{best}"),
+        ("final_code", f"{int(calibrated['code'])}"),
+        ("code_error_signed_lsb", f"{error}"),
+        ("code_error_lsb", f"{abs(error)}"),
+        ("swing_code15_ratio", f"{swings[15] / target:.4f}"),
+    ]
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.append(("simulation_cpu_s", f"{children.ru_utime + children.ru_stime:.1f}"))
+    return figures
 
 
 if __name__ == "__main__":

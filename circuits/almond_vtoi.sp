@@ -25,8 +25,7 @@ xmset SET GSET SREF VSS sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u p
 xmd SREF SREF VSS VSS sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 
 * trim DAC, units of 2u/2u, 100 in the diode
-* 85 fixed units plus the code gives (0.85 + code/100) of the R_SET current, and half a unit
-* more flows while calibrating
+* 85 fixed units plus the code gives (0.85 + code/100) of the R_SET current
 xmfix SUM SREF VSS VSS sg13_hv_nmos w=170u l=2u ng=10 as=37.4p ad=32.3p ps=208.4u pd=173.8u
 xmb0 DB0 SREF VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsb0 SUM T0H DB0 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -44,9 +43,11 @@ xmb4 DB4 SREF VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u p
 xsb4 SUM T4H DB4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdb4 VDD T4L DB4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmh DH SREF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* the half unit flows while DONE is low
-xsh SUM DNL DH VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdh VDD DNH DH VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* half unit, once DONE is high
+* A trial at code c then tests the swing of c - 1/2 against the final one, so the search ends on the
+* nearest code and not one below it.
+xsh SUM DNH DH VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdh VDD DNL DH VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sum mirror into VG_D's diode
 * The diode is 2 units of PRE2's tail, so PRE2 runs at 20.5 times this current.
