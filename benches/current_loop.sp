@@ -4,8 +4,10 @@
 
 .include include/loop_blocks.sp
 
-* the other loop closed
+* the other loops closed
 vclose fb trep 0
+vclose_drain vcg vcg_amp 0
+vclose_diode vovn_gate vovn 0
 
 * probe between OPOUT and GSET
 vinj gset opout dc 0 ac 1
@@ -34,7 +36,9 @@ let loop_phase = 180 * cph(loop) / pi
 meas ac dc_gain_db find loop_db at=1k
 meas ac unity_hz when loop_db=0 fall=1
 meas ac phase_at_unity find loop_phase when loop_db=0 fall=1
-let pm_deg = 180 + phase_at_unity
+* phase taken into -180 to 180 degrees, since cph can start a turn away
+let pm_wrapped = 180 + phase_at_unity
+let pm_deg = pm_wrapped - 360 * floor((pm_wrapped + 180) / 360)
 echo "pm_deg = $&pm_deg"
 
 * run time for the log

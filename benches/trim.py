@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -46,10 +48,11 @@ dc vin -0.3 0.3 5m
 let drive = v(srcp) - v(srcn)
 let current_p = i(vsensep)
 let current_n = i(vsensen)
+let sense = v(xdut.xsense.sense)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata balance.txt drive current_p current_n
+wrdata balance.txt drive current_p current_n sense
 .endc
 .end
 """
@@ -64,6 +67,9 @@ erefg refg 0 xdut.g_p 0 1
 erefs refs 0 xdut.xout.tail 0 1
 xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.89p ps=261u pd=239.4u
 
+* The sense filter holds the VCSEL-side drain's balanced level through a symbol, so the sweep holds it too.
+vhold xdut.xsense.sense 0 dc {sense}
+
 .control
 set num_threads=1
 alter vin dc = {balance}
@@ -74,8 +80,11 @@ let tail = i(vsensep) + i(vsensen)
 let imbalance = i(vsensep) - i(vsensen)
 let gate_split = v(xdut.g_p) - v(xdut.g_n)
 let vds_out = v(outp) - v(xdut.xout.tail)
+let vds_rep = v(xdut.drep) - v(xdut.trep)
+let vds_th = v(xdut.dth) - v(xdut.trep)
 let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
-echo "balance vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out rep=$&rep"
+let replica = v(xdut.rail) - v(xdut.vovn)
+echo "balance replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"
 {codes}.endc
 .end
 """
@@ -164,16 +173,17 @@ def measure(folder, dut, dvdd):
 
     # balance: equal drain currents, found by the floating data source
     simulate("balance", BALANCE.format(dut=dut, pins=pins), folder)
-    sweep = read_table(folder / "balance.txt", ("drive", "current_p", "current_n"))
+    sweep = read_table(folder / "balance.txt", ("drive", "current_p", "current_n", "sense"))
     drive = balance_point(sweep["drive"], sweep["current_p"], sweep["current_n"])
+    sense = float(np.interp(drive, sweep["drive"], sweep["sense"]))
 
     # overdrive at balance, then both polarities of every code
     steps = []
     for code in range(CODES):
         alters = "\n".join(f"alter vtrim{bit} dc = {dvdd * (code >> bit & 1)}" for bit in range(5))
         steps.append(CODE_STEP.format(alters=alters, code=code))
-    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, codes="".join(steps)), folder)
-    point = read_values(log, "balance", ("vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "rep"))
+    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, sense=sense, codes="".join(steps)), folder)
+    point = read_values(log, "balance", ("replica", "vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "vds_rep", "vds_th", "rep"))
     swings, replicas = read_codes(log)
 
     overdrive = point["vgs"] - point["vth"]
@@ -196,7 +206,13 @@ def measure(folder, dut, dvdd):
         ("balance_error_pct", f"{100 * point['imbalance'] / point['tail']:.4f}"),
         ("gate_split_mv", f"{1000 * point['gate_split']:.3f}"),
         ("vds_out_v", f"{point['vds_out']:.4f}"),
+        ("vds_rep_v", f"{point['vds_rep']:.4f}"),
+        ("vds_th_v", f"{point['vds_th']:.4f}"),
+        ("vds_rep_error_mv", f"{1000 * (point['vds_rep'] - point['vds_out']):.1f}"),
+        ("vds_th_error_mv", f"{1000 * (point['vds_th'] - point['vds_out']):.1f}"),
         ("v_ov_mv", f"{1000 * overdrive:.3f}"),
+        ("replica_v_ov_mv", f"{1000 * point['replica']:.3f}"),
+        ("replica_error_pct", f"{100 * (point['replica'] / overdrive - 1):.3f}"),
         ("target_swing_mv", f"{1000 * target:.3f}"),
     ]
     for code in range(CODES):

@@ -7,7 +7,8 @@ xpre2 P1_P P1_N G_P G_N SWREP RAIL VG_D VSS almond_preamp2
 xout OUT_P OUT_N G_P G_N IMSET VTC VCASN VDD VSS almond_output_stage
 
 * replica, rail and current loop
-xrep RAIL TREP VOVN IMSET VTC VCASN VPTH VNTH VDD VSS almond_replica
+xrep RAIL TREP VOVN DREP DTH VCG IMSET VTC VPTH VNTH VDD VSS almond_replica
+xsense OUT_P RAIL DREP DTH VCG VOVN VG_D IBIAS VBP VDD VSS almond_sense
 xrail TREP VTREF RAIL IBIAS VBP VDD VSS almond_rail
 xvtoi RAIL VOVN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DONE VG_D GSET GSET IBIAS VDD DVDD VSS almond_vtoi
 

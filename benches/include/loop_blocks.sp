@@ -1,5 +1,6 @@
-* The blocks of almond_top with both loops open: FB apart from TREP, and GSET apart from OPOUT
-* A loop bench closes the loop it does not measure and breaks the other with its probe.
+* The blocks of almond_top with every loop open: FB apart from TREP, GSET apart from OPOUT, the replica
+* cascode's gate VCG apart from the drain amplifier's output VCG_AMP, and M_TH's gate VOVN_GATE apart from VOVN.
+* A loop bench closes the loops it does not measure and breaks the other with its probe.
 
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -13,7 +14,8 @@ vld vld 0 {vdd}
 xpre1 dinp dinn p1_p p1_n rail ibias 0 almond_preamp1
 xpre2 p1_p p1_n g_p g_n swrep rail vg_d 0 almond_preamp2
 xout outp outn g_p g_n imset vtc vcasn vdd 0 almond_output_stage
-xrep rail trep vovn imset vtc vcasn vpth vnth vdd 0 almond_replica
+xrep rail trep vovn_gate drep dth vcg imset vtc vpth vnth vdd 0 almond_replica
+xsense outp rail drep dth vcg_amp vovn vg_d ibias vbp vdd 0 almond_sense
 xrail fb vtref rail ibias vbp vdd 0 almond_rail
 xvtoi rail vovn trim0 trim1 trim2 trim3 trim4 done vg_d opout gset ibias vdd dvdd 0 almond_vtoi
 xcmp swrep vovn cmp_clk cmp_out ibias vdd dvdd 0 almond_comparator
