@@ -3,6 +3,7 @@
 .include include/vcsel.sp
 .include prbs7.inc
 .param vdd=3.3 dvdd=1.2 imod=0.012
+.param release=120n rearm=1 rerelease=2
 
 * supplies
 * IBIAS and IMSET come from VDD, so I(VDD) is the IP's whole current without I_M.

@@ -109,6 +109,7 @@ rclk cmp_clk 0 1k
 CALIBRATION = """\
 * Almond trim bench, calibration transient with idle data
 {dut}
+.param release=120n rearm=1 rerelease=2
 {logic}
 
 .control

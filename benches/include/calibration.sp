@@ -1,9 +1,10 @@
 * Calibration clock, reset and almond_cal through d_cosim, driving the IP's logic pins through 1k
-* Reset is released at 120 ns, and the first clock edge after it, at 150 ns, is cycle 1.
+* Reset is released at 120 ns, and the first clock edge after it, at 150 ns, is cycle 1. A bench that
+* calibrates twice sets rearm and rerelease, the times at which reset is asserted and released again.
 
 vclk clk_source 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 120n 0 121n {dvdd})
+vrst rst_source 0 pwl(0 0 {release} 0 {release+1n} {dvdd} {rearm} {dvdd} {rearm+1n} 0 {rerelease} 0 {rerelease+1n} {dvdd})
 rrst rst_source rst_n 1k
 
 ato_logic [cmp_out rst_n clk] [cmp_d rst_n_d clk_d] to_logic
