@@ -2,7 +2,7 @@
 .include ../circuits/almond_top.sp
 .include include/vcsel.sp
 .include prbs7.inc
-.param vdd=3.3 dvdd=1.2 imod=0.012
+.param vdd=3.3 dvdd=1.2 imod=0.012 din=0.4
 .param release=120n rearm=1 rerelease=2
 
 * supplies
@@ -14,8 +14,9 @@ imset vdd imset {imod/100}
 vimod imod_value 0 {imod}
 
 * data source, 50 ohm, AC-coupled
-esrcp srcp 0 PRBS_P 0 2
-esrcn srcn 0 PRBS_N 0 2
+* din is the differential peak-to-peak swing at the pins, with the source loaded by the 50 ohm terminations.
+esrcp srcp 0 PRBS_P 0 {din/0.2}
+esrcn srcn 0 PRBS_N 0 {din/0.2}
 rsrcp srcp couplep 50
 rsrcn srcn couplen 50
 ccouplep couplep dinp 10n

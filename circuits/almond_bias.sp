@@ -14,6 +14,9 @@ xmpb VBP VBP VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=
 * crossing at 12 mA near 42%, and 0.3 V brought it to 48%.
 xrc VDD VCASN VSS rppd w=0.5u l=23u
 xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Each switching edge kicks the dummy cascode's gate through its 220u of gate, and with only the 12k
+* resistor to hold it the dummy side lost current for a few bits. Decoupled to VDD, which it follows.
+xcasn VDD VCASN cap_cmim w=36.5u l=36.5u
 
 * V_TREF, 25 uA into 38k
 * Fixed for the crossing instant at ss_hot, 12 mA

@@ -97,3 +97,12 @@ Comparator bench stopping at a strobe edge
 ------------------------------------------
 One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a different sample in each of two runs.
 The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.
+
+Dummy cascode gate left without its decoupling
+----------------------------------------------
+When the replica's cascode moved from VCASN to the drain-level sense, the link bench's eye height at 12 mA fell
+from 91% to 80% (tt). The VCSEL current lingered at 3 to 4.4 mA for a bit after each run of ones. The replica cascode's
+220u of gate had been the only capacitance on VCASN, and without it every edge kicked the dummy cascode's gate
+through its own gate capacitance, with only the 12k resistor to restore it. The dummy side then lost current for a few
+bits and the tail fell, which turned the VCSEL-side device back on. VCASN now has 2 pF to VDD, and the eye height at
+12 mA is 93.8% (link, tt).
