@@ -7,7 +7,7 @@ COSIM_LIB := $(BUILD)/almond_cal_cosim.so
 COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
 COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
 
-.PHONY: all clean device test
+.PHONY: all clean crossings device mismatch test
 
 all: $(COSIM_LIB)
 
@@ -31,6 +31,17 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 # output device figures of doc/device_figures.rst
 device:
 	python3 benches/device/run_device.py $(BUILD)/device
+
+# 30 fixed-seed mismatch samples of the trim and link benches at tt, 4 and 12 mA, outside CI
+JOBS ?= 8
+mismatch: $(COSIM_LIB)
+	signoff sim signoff/almond.toml link trim --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/mismatch
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSING_BENCHES := rail_loop current_loop drain_loop diode_loop comparator startup trim link
+crossings: $(COSIM_LIB)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
 test: $(COSIM_LIB)
 	python3 -m pytest -q tests
