@@ -1,4 +1,5 @@
 VERILATOR ?= verilator
+PYTHON_EXE ?= python3
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 
 BUILD := build
@@ -7,9 +8,11 @@ COSIM_LIB := $(BUILD)/almond_cal_cosim.so
 COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
 COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
 
-.PHONY: all clean device test
+LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds
 
-all: $(COSIM_LIB)
+.PHONY: all clean device layout layout-figure test
+
+all: $(COSIM_LIB) layout
 
 # We follow the steps of ngspice's vlnggen script here, because it names its
 # output only after a .v source and would write it to the working directory.
@@ -28,6 +31,16 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	$(CXX) --shared $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o \
 		$(COSIM_DIR)/verilated_threads.o $(COSIM_DIR)/Vlng__ALL.a -pthread -lpthread -o $@
 
+# KLayout's Python with the kit's PCells
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/almond_layout.py
+	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds
+
+# picture of doc/layout.rst, committed
+layout-figure:
+	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds --png doc/almond_preamp2.png
+
 # output device figures of doc/device_figures.rst
 device:
 	python3 benches/device/run_device.py $(BUILD)/device
@@ -36,4 +49,4 @@ test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device $(BUILD)/gds

@@ -66,8 +66,4 @@ xrr38 RR37 RR38 VSS rsil w=2u l=7u
 xrr39 RR38 RR39 VSS rsil w=2u l=7u
 xrr40 RR39 RR40 VSS rsil w=2u l=7u
 xrr41 RR40 DREP VSS rsil w=2u l=7u
-
-* wire loads
-xcw1 TAIL VSS cparasitic c=30f
-xcw2 SWREP VSS cparasitic c=10f
 .ends almond_preamp2

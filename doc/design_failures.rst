@@ -97,3 +97,10 @@ Comparator bench stopping at a strobe edge
 ------------------------------------------
 One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a different sample in each of two runs.
 The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.
+
+EXTBlock notches between rsil units
+-----------------------------------
+The first DRC run of the drawn almond_preamp2 gave 156 EXTB.b errors (EXTBlock space or notch under 0.31 um). Each
+rsil PCell draws its own EXTBlock 0.18 um beyond its poly, so at the row's 2.4 um pitch neighbouring units left
+0.04 um slots between their blocks. The layout script now draws one EXTBlock rectangle over the whole resistor row,
+and the row keeps its pitch.

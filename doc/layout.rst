@@ -1,0 +1,114 @@
+Layout
+======
+
+The drawn blocks come from one KLayout script, ``layout/almond_layout.py``, which places IHP's SG13G2 PCells
+(library SG13_dev) and wires them with straight Metal1 and Metal2 on a fixed plan for each cell. ``make`` runs it
+with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. So far it draws ``almond_preamp2``.
+
+.. image:: almond_preamp2.png
+   :alt: almond_preamp2 as drawn, resistor row on top, pair and replica below it, tail slaves at the bottom
+
+almond_preamp2
+--------------
+
+The cell is 131 um wide and 40 um high. From the top down it holds the RAIL bus, one row of rsil units, the pair
+and the swing replica's device, and the two tail slaves inside a ring of ptap1 strips.
+
+All 51 rsil units and two dummies sit in one row at a 2.4 um pitch, so R_L of both sides, the replica's ladder and
+the two parts of its tap see the same gradient. The slots are counted from the cell's axis, and every group is
+centred on it, so a linear gradient along the row moves all four groups alike and leaves the 29/41 tap and the ratio
+of R_L to the ladder where the schematic has them.
+
+=================== ======= ===============================================================
+Group               Units   Slots, in series order from the RAIL end
+=================== ======= ===============================================================
+R_L to G_P          5       -7, -2, 1, 3, 5
+R_L to G_N          5       7, 2, -1, -3, -5
+Ladder above SWREP  29      24 down to -24, skipping the other groups' slots
+Ladder below SWREP  12      -25, -21, -17, -13, -9, -4, 4, 9, 13, 17, 21, 25
+Dummies             2       -26 and 26, both ends on RAIL
+=================== ======= ===============================================================
+
+Each unit's head has a short Metal1 stub to a Metal2 track above or below the row. Each group has a track of its
+own on each side, and its series links alternate between the two sides, so no two links of a track overlap. The
+lower part of the ladder runs left to right, so DREP leaves at slot 25, next to the replica's drain. G_P and G_N
+leave at slots 5 and -5 and drop straight onto the drain buses of the pair, which keeps the two gate lines short
+and mirror images of each other.
+
+The pair is two 41-finger devices, the IN_N side mirrored so that both put their drains towards the axis. On every
+device the sources and drains are gathered by two Metal2 straps over the fingers, the lower one over the source
+strips and the upper one over the drain strips, and the gate fingers are tied by a poly bar with one contact each
+under the device. The pair's drain straps continue above the device as the G_P and G_N buses. Six Metal2 risers take
+TAIL from the pair's source straps down to the tail slave's drain strap. The swing replica's device sits to the
+right of the pair, with its gate bar tied to RAIL at the cell's right edge, and its tail slave sits under it on the
+same VG_D bar as the main tail. The tail slaves' source straps run down to the bottom ptap1 strip, which is also
+VSS. The ptap1 ring keeps every NMOS within a few microns of a tie and is the cell's only ground.
+
+Ports
+~~~~~
+
+====== ====== ==============================================
+Port   Layer  Where
+====== ====== ==============================================
+IN_P   Metal1 gate bar of the left half of the pair
+IN_N   Metal1 gate bar of the right half of the pair
+G_P    Metal2 drain bus of the right half
+G_N    Metal2 drain bus of the left half
+SWREP  Metal2 lower near track at the left end of the row
+RAIL   Metal2 bus above the resistor row
+VG_D   Metal1 gate bar of the tail slave
+VSS    Metal1 bottom ptap1 strip
+====== ====== ==============================================
+
+Sizes
+~~~~~
+
+The sizes are named constants at the top of the script (fingers, finger width and length of the pair, the tail slave
+and the replica, and the rsil unit). A wider pair or tail slave needs only a new constant, since the straps, buses and
+risers follow the devices. The slot lists of the resistor row hold the unit counts, and the script stops if they
+disagree with them.
+
+Verification
+------------
+
+``signoff run signoff/almond_preamp2.toml`` runs the kit's KLayout DRC deck, LVS with Magic and netgen, the
+capacitance extraction, and one row on the extracted cell. The row's bench, ``benches/preamp2_swing.sp``, feeds RAIL
+at 1.7 V from a source and VG_D from a 20u/1u diode carrying 140 uA, switches the inputs fully each way (0.6 V), and
+compares sqrt2 (RAIL - SWREP) with the swing of G_P. The figures below are from that run.
+
+======================== ==================================================
+Check                    Result
+======================== ==================================================
+DRC                      no violation (antenna and density rules not run)
+LVS                      56 devices and 8 ports match
+Area                     5204.6 um\ :sup:`2`
+Wiring capacitance       449.6 fF over all nets
+Swing replica error      +0.030% (tt), +0.030% (ss_cold), +0.045% (ss_hot), +0.030% (ff_cold), limit +-0.3%
+======================== ==================================================
+
+The error is mostly the tap itself, since 29/41 is 0.03% above 1/sqrt2. The script takes about 0.6 s, DRC 6 to 7 s,
+LVS 1 s and extraction 1 s.
+
+The extracted wiring on the nets that switch is about 30 fF on each of G_P and G_N, 29 fF on each input and 106 fF on
+TAIL. On TAIL, 35 fF goes to VSS, 19 fF to each gate line and 18 fF to VG_D, most of it between neighbouring source
+and drain strips of the fingers.
+
+In the whole driver
+~~~~~~~~~~~~~~~~~~~
+
+``signoff/almond.toml`` gives almond_preamp2 its layout, so every bench of the main configuration simulates the
+extracted cell and the schematic's wire loads are gone. The link bench at tt, schematic against extracted PRE2 (all
+other blocks schematic), from ``signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=...`` with and
+without ``--schematic``:
+
+========= ===================== ===================== ===================== =====================
+I_M       Crossing              Rise                  Fall                  Final code
+========= ===================== ===================== ===================== =====================
+4 mA      45.9% / 45.6%         96 / 94 ps            142 / 137 ps          13 / 13
+12 mA     50.3% / 50.1%         129 / 125 ps          158 / 153 ps          15 / 15
+========= ===================== ===================== ===================== =====================
+
+At ff_cold, 4 mA the crossing went from 46.1% to 45.7%. We looked for the cause of the 0.3 point drop by rerunning
+the ff_cold deck by hand with groups of PRE2's extracted capacitances removed. Taking out TAIL's, the gate lines' or the
+inputs' each lowered the crossing by another 0.1 to 0.3 points, so no single group of wiring accounts for it, and
+it is of the size that small changes in PRE2 give this eye.

@@ -1,0 +1,354 @@
+"""Almond layouts from IHP SG13G2 PCells."""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+# almond_preamp2 sizes
+PAIR_FINGERS = 41
+PAIR_FINGER_W = 5.0
+PAIR_L = 0.45
+TAIL_FINGERS = 41
+TAIL_FINGER_W = 10.0
+TAIL_L = 1.0
+REPLICA_FINGERS = 5
+RSIL_W = 2.0
+RSIL_L = 7.0
+LOAD_UNITS = 5
+LADDER_UNITS = 41
+TAP_UNITS = 29
+
+# Resistor row, slots counted from the cell's axis, each list in series order from its RAIL end.
+# Every group is centred on the axis, so a linear gradient moves R_L, the ladder and both parts
+# of the tap alike. The part below the tap runs left to right, so DREP ends next to the replica.
+LOAD_P_SLOTS = [-7, -2, 1, 3, 5]
+LOAD_N_SLOTS = [7, 2, -1, -3, -5]
+LADDER_LOW_SLOTS = [-25, -21, -17, -13, -9, -4, 4, 9, 13, 17, 21, 25]
+DUMMY_SLOTS = [-26, 26]
+SLOT_PITCH = 2.4
+
+# layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+VIA1 = (19, 0)
+THICK_OX = (44, 0)
+EXT_BLOCK = (111, 0)
+PIN, LABEL = 2, 25
+
+# rules used below
+GRID = 0.005
+CONT_SIZE = 0.16
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+VIA_SPACE_ARRAY = 0.29
+STRIP_PITCH_EXTRA = 0.38    # contact and two gate spacings of the PCell's finger pitch
+
+TRACK_HALF = 0.3
+TRACK_PITCH = 1.0
+STUB_HALF = 0.4
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
+        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layout.layer(*layer)).insert(shape)
+        return shape
+
+    def vias(self, x1, y1, x2, y2):
+        """Via1 filling a box, centred in it."""
+        def count(length, space):
+            return max(1, int((length + space + 1e-6) // (VIA_SIZE + space)))
+        space_x = space_y = VIA_SPACE
+        nx, ny = count(x2 - x1, space_x), count(y2 - y1, space_y)
+        if nx > 3 and ny > 3:
+            space_x = space_y = VIA_SPACE_ARRAY
+            nx, ny = count(x2 - x1, space_x), count(y2 - y1, space_y)
+        left = (x1 + x2 - nx * VIA_SIZE - (nx - 1) * space_x) / 2
+        bottom = (y1 + y2 - ny * VIA_SIZE - (ny - 1) * space_y) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x = left + i * (VIA_SIZE + space_x)
+                y = bottom + j * (VIA_SIZE + space_y)
+                self.box(VIA1, x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+    def port(self, layer, name, shape):
+        """A pin shape and a label at the centre of a drawn box."""
+        self.cell.shapes(self.layout.layer(layer[0], PIN)).insert(shape)
+        centre = shape.center()
+        self.cell.shapes(self.layout.layer(layer[0], LABEL)).insert(db.DText(name, centre.x, centre.y))
+
+    def pcell(self, name, params, x, y):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+
+class Mos:
+    """One nmosHV PCell with its Activ's lower left corner at (x, y).
+
+    Strip k is the k-th source or drain contact column from the PCell's own left end, which a
+    mirrored device puts on the right.
+    """
+
+    def __init__(self, drawing, fingers, finger_w, length, x, y, mirror=False):
+        self.fingers, self.finger_w, self.length = fingers, finger_w, length
+        self.pitch = length + STRIP_PITCH_EXTRA
+        self.width = fingers * self.pitch + 0.3
+        self.x1, self.y1 = x, y
+        self.x2, self.y2 = x + self.width, y + finger_w
+        params = {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}
+        cell = drawing.layout.create_cell("nmosHV", "SG13_dev", params)
+        activ = db.DBox()
+        for shape in cell.shapes(drawing.layout.layer(*ACTIV)).each():
+            activ += shape.dbox
+        if abs(activ.width() - self.width) > 1e-3 or abs(activ.height() - finger_w) > 1e-3:
+            raise RuntimeError(f"nmosHV {params} is not the expected {self.width:.3f} x {finger_w} um")
+        # a mirror about the x axis turned by 180 degrees flips the device left to right
+        trans = db.DCplxTrans(1, 180, True, x + self.width, y) if mirror else db.DCplxTrans(x, y)
+        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.mirror = mirror
+
+    def strip_x(self, k):
+        local = 0.15 + k * self.pitch
+        return self.x2 - local if self.mirror else self.x1 + local
+
+    def finger_x(self, k):
+        local = 0.34 + k * self.pitch + self.length / 2
+        return self.x2 - local if self.mirror else self.x1 + local
+
+
+def mos_straps(drawing, mos, lower_parity, upper_top=None):
+    """Metal2 straps over a device: strips of lower_parity in the lower half, the others in the upper.
+
+    Returns the two straps. upper_top extends the upper strap above the device into a bus.
+    """
+    half = mos.finger_w / 2
+    lower = (mos.y1 + 0.1, mos.y1 + half - 0.2)
+    upper = (mos.y1 + half + 0.2, mos.y2 - 0.1)
+    for k in range(mos.fingers + 1):
+        y1, y2 = lower if k % 2 == lower_parity else upper
+        x = mos.strip_x(k)
+        drawing.box(METAL1, x - 0.145, y1 + 0.05, x + 0.145, y2 - 0.05)
+        drawing.vias(x - 0.095, y1 + 0.1, x + 0.095, y2 - 0.1)
+    lower_strap = drawing.box(METAL2, mos.x1, lower[0], mos.x2, lower[1])
+    upper_strap = drawing.box(METAL2, mos.x1, upper[0], mos.x2, upper_top if upper_top else upper[1])
+    return lower_strap, upper_strap
+
+
+def gate_bar(drawing, mos):
+    """Poly bar under the fingers, one contact a finger, and a Metal1 bar over the contacts."""
+    first, last = mos.finger_x(0), mos.finger_x(mos.fingers - 1)
+    left, right = min(first, last) - mos.length / 2, max(first, last) + mos.length / 2
+    drawing.box(GATPOLY, left, mos.y1 - 0.9, right, mos.y1 - 0.18)
+    for k in range(mos.fingers):
+        x = mos.finger_x(k)
+        drawing.box(CONT, x - CONT_SIZE / 2, mos.y1 - 0.47, x + CONT_SIZE / 2, mos.y1 - 0.31)
+    # thick oxide over the bar too, so that its edge stays clear of the poly
+    drawing.box(THICK_OX, mos.x1 - 0.27, mos.y1 - 1.2, mos.x2 + 0.27, mos.y2 + 0.52)
+    return drawing.box(METAL1, left, mos.y1 - 0.85, right, mos.y1 - 0.26)
+
+
+def ptap(drawing, x1, y1, x2, y2):
+    """A ptap1 PCell over the box; returns its Metal1."""
+    drawing.pcell("ptap1", {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, x1, y1)
+    return drawing.box(METAL1, x1 + 0.16, y1 + 0.17, x2 - 0.16, y2 - 0.17)
+
+
+def draw_preamp2(layout):
+    top = layout.create_cell("almond_preamp2")
+    drawing = Drawing(layout, top)
+
+    # resistor row, poly bottom at y = 0
+    active = range(min(DUMMY_SLOTS) + 1, max(DUMMY_SLOTS))
+    ladder_high = sorted(set(active) - set(LOAD_P_SLOTS) - set(LOAD_N_SLOTS) - set(LADDER_LOW_SLOTS),
+                         reverse=True)
+    if (len(LOAD_P_SLOTS), len(LOAD_N_SLOTS)) != (LOAD_UNITS, LOAD_UNITS) \
+            or (len(ladder_high), len(LADDER_LOW_SLOTS)) != (TAP_UNITS, LADDER_UNITS - TAP_UNITS):
+        raise RuntimeError("the resistor slots do not match the unit counts")
+    rsil = layout.create_cell("rsil", "SG13_dev", {"w": f"{RSIL_W:g}u", "l": f"{RSIL_L:g}u"})
+    for slot in ladder_high + LADDER_LOW_SLOTS + LOAD_P_SLOTS + LOAD_N_SLOTS + DUMMY_SLOTS:
+        top.insert(db.DCellInstArray(rsil.cell_index(), db.DTrans(slot * SLOT_PITCH - RSIL_W / 2, 0)))
+    # one EXTBlock over the row, since the units' own leave notches under EXTB.b
+    row = rsil.dbbox()
+    drawing.box(EXT_BLOCK, min(DUMMY_SLOTS) * SLOT_PITCH - RSIL_W / 2 + row.left, row.bottom,
+                max(DUMMY_SLOTS) * SLOT_PITCH - RSIL_W / 2 + row.right, row.top)
+
+    heads = {"near": (-0.33, -0.07), "far": (RSIL_L + 0.07, RSIL_L + 0.33)}
+
+    def track_y(side, k):
+        return RSIL_L + 0.9 + k * TRACK_PITCH if side == "far" else -0.9 - k * TRACK_PITCH
+
+    def stub(slot, side, y):
+        """Metal1 from a unit's head to y, with two vias to Metal2 there."""
+        x = slot * SLOT_PITCH
+        head = heads[side][1] if side == "near" else heads[side][0]
+        end = y - TRACK_HALF if side == "near" else y + TRACK_HALF
+        drawing.box(METAL1, x - STUB_HALF, head, x + STUB_HALF, end)
+        drawing.vias(x - STUB_HALF + 0.05, y - 0.15, x + STUB_HALF - 0.05, y + 0.15)
+
+    def track(side, k, slots):
+        y = track_y(side, k)
+        for slot in slots:
+            stub(slot, side, y)
+        xs = [slot * SLOT_PITCH for slot in slots]
+        return drawing.box(METAL2, min(xs) - STUB_HALF, y - TRACK_HALF, max(xs) + STUB_HALF, y + TRACK_HALF)
+
+    def chain(slots, first_side, k):
+        """Series links of one group, alternating sides, on track k of each side."""
+        side = "near" if first_side == "far" else "far"
+        for a, b in zip(slots, slots[1:]):
+            track(side, k, [a, b])
+            side = "near" if side == "far" else "far"
+        return side
+
+    # groups on tracks 0 to 3 of each side, RAIL on the fifth far track
+    chain(ladder_high, "far", 0)
+    chain(LADDER_LOW_SLOTS, "near", 1)
+    chain(LOAD_P_SLOTS, "far", 2)
+    chain(LOAD_N_SLOTS, "far", 3)
+    swrep = track("near", 1, [ladder_high[-1], LADDER_LOW_SLOTS[0]])
+    drawing.port(METAL2, "SWREP", swrep)
+
+    rail_x = DUMMY_SLOTS[1] * SLOT_PITCH + RSIL_W / 2 + 1.6
+    rail_y = track_y("far", 4) + 0.2
+    for slot in [ladder_high[0], LOAD_P_SLOTS[0], LOAD_N_SLOTS[0], *DUMMY_SLOTS]:
+        stub(slot, "far", rail_y)
+    rail = drawing.box(METAL2, DUMMY_SLOTS[0] * SLOT_PITCH - STUB_HALF, rail_y - 0.5, rail_x + 0.5, rail_y + 0.5)
+    drawing.port(METAL2, "RAIL", rail)
+
+    # dummies shorted on RAIL by a bar beside each
+    for slot in DUMMY_SLOTS:
+        outer = slot * SLOT_PITCH + (RSIL_W / 2 if slot > 0 else -RSIL_W / 2)
+        side = 1 if slot > 0 else -1
+        bar = (outer + side * 0.4, outer + side * 0.9)
+        drawing.box(METAL1, bar[0], heads["near"][0], bar[1], heads["far"][1])
+        for y1, y2 in heads.values():
+            drawing.box(METAL1, outer - side * 0.1, y1, bar[0], y2)
+
+    # pair under the row, drain buses between the two
+    bus_top = track_y("near", 3) - TRACK_HALF - 0.4
+    pair_y = bus_top - 1.4 - PAIR_FINGER_W
+    pair_width = PAIR_FINGERS * (PAIR_L + STRIP_PITCH_EXTRA) + 0.3
+    gap = 2.0
+    left = Mos(drawing, PAIR_FINGERS, PAIR_FINGER_W, PAIR_L, -gap / 2 - pair_width, pair_y)
+    right = Mos(drawing, PAIR_FINGERS, PAIR_FINGER_W, PAIR_L, gap / 2, pair_y, mirror=True)
+    stub_y = pair_y + PAIR_FINGER_W + 0.7
+    tails = []
+    for mos, gate_name, drain_name, load in ((left, "IN_P", "G_N", LOAD_N_SLOTS), (right, "IN_N", "G_P", LOAD_P_SLOTS)):
+        source, drain = mos_straps(drawing, mos, 0, bus_top)
+        tails.append(source)
+        stub(load[-1], "near", stub_y)
+        drawing.port(METAL2, drain_name, drawing.box(METAL2, mos.x1, bus_top - 1.2, mos.x2, bus_top))
+        drawing.port(METAL1, gate_name, gate_bar(drawing, mos))
+
+    # tail slave under the pair
+    middle_tap = (pair_y - 2.2, pair_y - 1.6)
+    tail_y = middle_tap[0] - 1.1 - TAIL_FINGER_W
+    tail_width = TAIL_FINGERS * (TAIL_L + STRIP_PITCH_EXTRA) + 0.3
+    tail = Mos(drawing, TAIL_FINGERS, TAIL_FINGER_W, TAIL_L, -tail_width / 2, tail_y)
+
+    # replica beside the pair: its drain bus reaches the ladder's last unit, its gate RAIL
+    replica = Mos(drawing, REPLICA_FINGERS, PAIR_FINGER_W, PAIR_L, max(right.x2, tail.x2) + 8.7, pair_y)
+    drep_x = LADDER_LOW_SLOTS[-1] * SLOT_PITCH
+    if replica.x2 > drep_x:
+        raise RuntimeError("the pair or the tail slave has grown past the ladder's last unit")
+    replica_source, _ = mos_straps(drawing, replica, 0, bus_top)
+    drawing.box(METAL2, replica.x1, bus_top - 1.2, drep_x + STUB_HALF + 0.2, bus_top)
+    stub(LADDER_LOW_SLOTS[-1], "near", stub_y)
+    replica_gate = gate_bar(drawing, replica)
+    drawing.box(METAL1, replica_gate.left, replica_gate.bottom, rail_x + 0.5, replica_gate.top)
+    drawing.box(METAL2, rail_x - 0.5, replica_gate.bottom, rail_x + 0.5, rail_y)
+    drawing.vias(rail_x - 0.45, replica_gate.bottom + 0.05, rail_x + 0.45, replica_gate.top - 0.05)
+
+    # replica's tail slave under it, on the same VG_D bar
+    replica_tail_width = REPLICA_FINGERS * (TAIL_L + STRIP_PITCH_EXTRA) + 0.3
+    replica_tail = Mos(drawing, REPLICA_FINGERS, TAIL_FINGER_W, TAIL_L,
+                       (replica.x1 + replica.x2 - replica_tail_width) / 2, tail_y)
+    bottom_tap = (tail_y - 2.7, tail_y - 1.7)
+    sinks = []
+    for mos in (tail, replica_tail):
+        source, drain = mos_straps(drawing, mos, 0)
+        drawing.box(METAL2, mos.x1, bottom_tap[0] + 0.1, mos.x2, source.top)
+        drawing.vias(mos.x1 + 0.2, bottom_tap[0] + 0.3, mos.x2 - 0.2, bottom_tap[1] - 0.3)
+        sinks.append(drain)
+    vg_d = gate_bar(drawing, tail)
+    replica_vg_d = gate_bar(drawing, replica_tail)
+    drawing.box(METAL1, vg_d.left, vg_d.bottom, replica_vg_d.right, vg_d.top)
+    drawing.port(METAL1, "VG_D", vg_d)
+
+    # TAIL risers, three under each half of the pair, and the TREP2 riser
+    for source in tails:
+        x1, x2 = max(source.left, tail.x1), min(source.right, tail.x2)
+        for k in range(3):
+            x = x1 + (k + 0.5) * (x2 - x1) / 3
+            drawing.box(METAL2, x - 1, sinks[0].top, x + 1, source.bottom)
+    middle = (replica.x1 + replica.x2) / 2
+    drawing.box(METAL2, middle - 1, sinks[1].top, middle + 1, replica_source.bottom)
+
+    # substrate ties: a ring of ptap1 strips around the transistors, joined in Metal1
+    ring_left, ring_right = min(left.x1, tail.x1) - 1.5, rail_x + 2.0
+    bottom = ptap(drawing, ring_left, bottom_tap[0], ring_right, bottom_tap[1])
+    ptap(drawing, ring_left, middle_tap[0], ring_right, middle_tap[1])
+    for x in (ring_left, ring_right - 0.6):
+        ptap(drawing, x, bottom_tap[1] + 0.4, x + 0.6, middle_tap[0] - 0.4)
+        drawing.box(METAL1, x + 0.16, bottom_tap[0] + 0.17, x + 0.44, middle_tap[1] - 0.17)
+    drawing.port(METAL1, "VSS", bottom)
+    return top
+
+
+def load_pcells():
+    pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+    sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+
+def save_png(layout, cell, path):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layer_props(str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")))
+    view.show_layout(layout, False)
+    view.active_cellview().cell = cell
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(path), 1600, 600)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", type=Path, help="folder for the GDS files")
+    parser.add_argument("--png", type=Path, help="also write a picture of almond_preamp2")
+    args = parser.parse_args()
+
+    # The PCell library writes its preprocessed modules under fixed names in the temporary folder, where
+    # another run would overwrite them. Each run gets a folder of its own.
+    args.out.mkdir(parents=True, exist_ok=True)
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pcells.", dir=args.out)
+    load_pcells()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_preamp2(layout)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(args.out / f"{cell.name}.gds"), options)
+    if args.png:
+        save_png(layout, cell, args.png)
+    os.rmdir(tempfile.tempdir)
+
+
+if __name__ == "__main__":
+    main()
