@@ -42,7 +42,7 @@ under the device. The pair's drain straps continue above the device as the G_P a
 TAIL from the pair's source straps down to the tail slave's drain strap. The swing replica's device sits to the
 right of the pair, with its gate bar tied to RAIL at the cell's right edge, and its tail slave sits under it on the
 same VG_D bar as the main tail. The tail slaves' source straps run down to the bottom ptap1 strip, which is also
-VSS. The ptap1 ring keeps every NMOS within a few microns of a tie and is the cell's only ground.
+VSS. The ptap1 ring keeps every NMOS within 7 um of a tie and is the cell's only ground.
 
 Ports
 ~~~~~
@@ -54,7 +54,7 @@ IN_P   Metal1 gate bar of the left half of the pair
 IN_N   Metal1 gate bar of the right half of the pair
 G_P    Metal2 drain bus of the right half
 G_N    Metal2 drain bus of the left half
-SWREP  Metal2 lower near track at the left end of the row
+SWREP  Metal2 track under the left end of the resistor row
 RAIL   Metal2 bus above the resistor row
 VG_D   Metal1 gate bar of the tail slave
 VSS    Metal1 bottom ptap1 strip
@@ -82,12 +82,12 @@ Check                    Result
 DRC                      no violation (antenna and density rules not run)
 LVS                      56 devices and 8 ports match
 Area                     5204.6 um\ :sup:`2`
-Wiring capacitance       449.6 fF over all nets
+Wiring capacitance       449.4 fF over all nets
 Swing replica error      +0.030% (tt), +0.030% (ss_cold), +0.045% (ss_hot), +0.030% (ff_cold), limit +-0.3%
 ======================== ==================================================
 
-The error is mostly the tap itself, since 29/41 is 0.03% above 1/sqrt2. The script takes about 0.6 s, DRC 6 to 7 s,
-LVS 1 s and extraction 1 s.
+The error is mostly the tap itself, since 29/41 is 0.03% above 1/sqrt2. The script takes about 0.6 s, DRC 6 to 11 s
+(the longer with other runs on the machine), LVS 1 to 2 s and extraction 1 to 2 s.
 
 The extracted wiring on the nets that switch is about 30 fF on each of G_P and G_N, 29 fF on each input and 106 fF on
 TAIL. On TAIL, 35 fF goes to VSS, 19 fF to each gate line and 18 fF to VG_D, most of it between neighbouring source
