@@ -106,3 +106,10 @@ from 91% to 80% (tt). The VCSEL current lingered at 3 to 4.4 mA for a bit after 
 through its own gate capacitance, with only the 12k resistor to restore it. The dummy side then lost current for a few
 bits and the tail fell, which turned the VCSEL-side device back on. VCASN now has 2 pF to VDD, and the eye height at
 12 mA is 93.8% (link, tt).
+
+EXTBlock notches between rsil units
+-----------------------------------
+The first DRC run of the drawn almond_preamp2 gave 156 EXTB.b errors (EXTBlock space or notch under 0.31 um). Each
+rsil PCell draws its own EXTBlock 0.18 um beyond its poly, so at the row's 2.4 um pitch neighbouring units left
+0.04 um slots between their blocks. The layout script now draws one EXTBlock rectangle over the whole resistor row,
+and the row keeps its pitch.
