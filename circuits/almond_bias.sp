@@ -15,11 +15,25 @@ xmpb VBP VBP VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=
 xrc VDD VCASN VSS rppd w=0.5u l=23u
 xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* V_TREF, 25 uA into 38k
-* Fixed for the crossing instant at ss_hot, 12 mA
-xmpt VTREF VBP VDD VDD sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xrt VTREF VSS VSS rppd w=0.5u l=73u
-xct VTREF VSS cap_cmim w=10u l=10u
+* V_TREF, 3/13 of VDD, 0.69 V at 3.0 V
+* The VCSEL hangs from VDD, so its drain level follows VDD, and a ratio of like units takes the
+* sheet corner out. Above 0.69 V at ss_hot, 12 mA more of I_M goes to the dummy, and below it
+* the tail leaves compliance at the crossing.
+xrt1 VDD RT1 VSS rhigh w=1u l=8u
+xrt2 RT1 RT2 VSS rhigh w=1u l=8u
+xrt3 RT2 RT3 VSS rhigh w=1u l=8u
+xrt4 RT3 RT4 VSS rhigh w=1u l=8u
+xrt5 RT4 RT5 VSS rhigh w=1u l=8u
+xrt6 RT5 RT6 VSS rhigh w=1u l=8u
+xrt7 RT6 RT7 VSS rhigh w=1u l=8u
+xrt8 RT7 RT8 VSS rhigh w=1u l=8u
+xrt9 RT8 RT9 VSS rhigh w=1u l=8u
+xrt10 RT9 VTREF VSS rhigh w=1u l=8u
+xrt11 VTREF RT11 VSS rhigh w=1u l=8u
+xrt12 RT11 RT12 VSS rhigh w=1u l=8u
+xrt13 RT12 VSS VSS rhigh w=1u l=8u
+xct VTREF VSS cap_cmim w=20u l=20u
+xcwt VTREF VSS cparasitic c=20f
 
 * beta multiplier of M_TH's device
 * K = 4, and R_BETA sets the density at which M_TH's V_GS meets vth at tt

@@ -15,8 +15,10 @@ xmcas OUT_N VCASN DUM VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps
 * tail, 100 times the IMSET branch
 * The cascode's drain is TAIL, and every 0.25 pF there takes about 4 points off the
 * crossing at 4 mA, so it is kept narrow and the bottom device takes the width.
-xmtc TAIL VTC TB VSS sg13_hv_nmos w=800u l=0.45u ng=40 as=158p ad=152p ps=855.8u pd=815.2u
-xmt TB IMSET VSS VSS sg13_hv_nmos w=3200u l=0.5u ng=80 as=620p ad=608p ps=3311u pd=3230u
+* Both devices repeat their reference's finger exactly (8u and 32u). With 20u and 40u fingers
+* the narrow-width shift of vth left the tail 1.5 to 3% below 100 IMSET at every corner.
+xmtc TAIL VTC TB VSS sg13_hv_nmos w=800u l=0.45u ng=100 as=154.4p ad=152p ps=854.6u pd=838u
+xmt TB IMSET VSS VSS sg13_hv_nmos w=3200u l=0.5u ng=100 as=617.6p ad=608p ps=3302.6u pd=3238u
 
 * wide-swing reference
 xmcr IMSET VTC TR VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

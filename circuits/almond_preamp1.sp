@@ -7,9 +7,10 @@ xrtp DIN_P RAIL VSS rppd w=10u l=1.65u
 xrtn DIN_N RAIL VSS rppd w=10u l=1.65u
 
 * input pair
-* Wide for a gain near 3 from the 0.4 V differential input at 2 mA a side
-xm1 Q_N DIN_P TAIL VSS sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
-xm2 Q_P DIN_N TAIL VSS sg13_hv_nmos w=320u l=0.45u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u
+* 640u nearly switches on the bench's 0.2 V differential at the pins. At 320u the pair stayed
+* linear, PRE2 fell short of RAIL at ss_hot and the dummy's share at 12 mA rose by 0.4 points.
+xm1 Q_N DIN_P TAIL VSS sg13_hv_nmos w=640u l=0.45u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u
+xm2 Q_P DIN_N TAIL VSS sg13_hv_nmos w=640u l=0.45u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u
 
 * loads, 150 ohm to RAIL
 xrlp Q_P RAIL VSS rppd w=2u l=0.9u

@@ -9,8 +9,8 @@ xmrep DREP RAIL TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=7.48p ad=4.18p ps=45
 xmrepc VDD VCASN DREP VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
 
 * tail copy, 1/20 of the output tail
-xmtcr TREP VTC TBR VSS sg13_hv_nmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmtr TBR IMSET VSS VSS sg13_hv_nmos w=160u l=0.5u ng=4 as=42.4p ad=30.4p ps=242.1u pd=161.5u
+xmtcr TREP VTC TBR VSS sg13_hv_nmos w=40u l=0.45u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
+xmtr TBR IMSET VSS VSS sg13_hv_nmos w=160u l=0.5u ng=5 as=35.2p ad=35.2p ps=194.2u pd=194.2u
 
 * threshold device
 * M_REP's length at four times its area, biased where V_GS meets vth
