@@ -97,3 +97,58 @@ Comparator bench stopping at a strobe edge
 ------------------------------------------
 One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a different sample in each of two runs.
 The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.
+
+A tenth of I_M in the dummy at 3.0 V
+------------------------------------
+At 3.0 V and 12 mA the link bench put 9.6% of I_M in the dummy at ss_hot (eye height 70.5%). The full_switch
+deck showed the cause. V_TREF was a 25 uA drop across one rppd, 1.1 V, so the tail sat at 0.71 V and the
+VCSEL-side device had 0.21 V of V_DS against 0.66 V of V_DSsat. The off gate then sat well above vth, and 10.3% of I_M
+flowed in the dummy at DC. V_TREF is now 3/13 of VDD from like rhigh units, 0.69 V at 3.0 V, which follows
+the VCSEL's drain level and carries no sheet corner. The DC share at ss_hot, 12 mA fell to 2.3%. The on
+device still works in triode there (0.41 V of V_DS against 0.54 V), which the design review accepts at
+3.0 V and 12 mA (R3).
+
+Tail 3% below 100 IMSET
+-----------------------
+With the reference and the tail bottom devices at the same V_DS, the full_switch deck found them at a
+current ratio of 97.2 instead of 100 (ss_hot, 12 mA). The tail used 40u fingers against the reference's
+single 32u finger, and the narrow-width shift of vth made the difference. Matching the bottom fingers left
+the tail 1.6% low at ss_cold, 4 mA, well inside compliance. There the cascode's 20u fingers against the
+reference cascode's 8u finger moved its vth by 1.4 mV, TB sat 13 mV below TR, and the bottom device was at
+its saturation edge. Both tail devices and the replica's tail copy now repeat the reference's fingers
+exactly, and the tail is within 0.9% of 100 IMSET at full switch at every corner and current, except at
+ss_hot, 12 mA (2.3% low, see "Tail out of compliance at ss_hot, 12 mA").
+
+PRE1 linear at the bench's input level
+--------------------------------------
+The link bench drives 0.2 V differential at the pins, and PRE1's 320 um pair needs about 0.33 V to switch
+fully at ss_hot. Its output swing was 0.44 V instead of 0.64 V, PRE2's high side stopped 7 mV short of
+RAIL, and the dummy's share at 12 mA was 2.8% against 2.3% with 0.4 V at the pins (full_switch deck with
+V_TREF 0.70 V, ss_hot). PRE1's pair is now 640 um, which took off_pct at ss_hot, 12 mA from 2.77 to
+2.38% (link_code bench, code 16, V_TREF held at 0.69 V) and added 0.8 points to the crossing at tt, 4 mA.
+A 410 um PRE2 pair gave the same off_pct but slowed the 12 mA rise at ss_hot from 176 to 195 ps, so PRE2
+keeps its sizes.
+
+Changes that moved the crossing for the wrong reason
+----------------------------------------------------
+Three changes raised the 4 mA crossing toward 47% at one width and were dropped (link_code bench at the
+trim bench's best code):
+
+* A 600 um or 400 um tail cascode raised it by 0.7 to 1.6 points and lowered the off-side share, but the
+  full_switch deck showed the 400 um tail 5.7% below 100 IMSET at ss_hot, 12 mA (8.4% at balance). Much of
+  the gain was lost I_M.
+* A dummy cascode gate 0.6 V below VDD added 0.7 points at tt, 4 mA, but at ss_hot, 12 mA it left the
+  dummy-side on device in triode, and the VCSEL side's off current rose to 4.6% of I_M.
+* A 189 um dummy-side device against the 231 um VCSEL side added about 1.4 points for every 10% of
+  width difference, and raised the VCSEL side's off current at tt, 4 mA to 3.6%.
+
+Tail out of compliance at ss_hot, 12 mA
+---------------------------------------
+This one is open. With V_TREF at 0.69 V the tail sits at 0.46 V at full switch and 0.40 V at balance
+(full_switch deck, ss_hot, 3.0 V, 12 mA), while the 800 um cascode over the 3200 um bottom device holds
+its current within 1% only above about 0.6 V. The tail is 2.3% below 100 IMSET at full switch and 3.7%
+below at balance. The replica's tail copy sits at V_TREF and stays exact, so M_REP runs 3.4% above a
+twentieth of the output tail (trim bench, rep_current_error_pct), which reads V_OV about 1.7% high. A
+wider cascode would hold the current but adds capacitance at TAIL, which costs the 4 mA crossing
+(Changes that moved the crossing for the wrong reason). At one width the two ends want different tail
+densities, which is the case for the segmented output stage (Almond architecture, The overdrive window).
