@@ -60,13 +60,15 @@ op
 let vcsel_off_pct = 100 * i(vsensep) / v(imod_value)
 echo "vcsel_off_pct = $&vcsel_off_pct"
 
-* balance, where the tail sits lowest
+* zero input, near balance, where the tail sits lowest
 alter vin dc = 0
 op
 let tail = @n.xdut.xout.xmp.nsg13_hv_nmos[ids] + @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
 let balance_tail_error_pct = 100 * (tail / v(imod_value) - 1)
 let balance_tail_v = v(xdut.xout.tail)
+let cascode_margin_mv = 1000 * (@n.xdut.xout.xmtc.nsg13_hv_nmos[vds] - @n.xdut.xout.xmtc.nsg13_hv_nmos[vdss])
 echo "balance_tail_error_pct = $&balance_tail_error_pct"
 echo "balance_tail_v = $&balance_tail_v"
+echo "balance_cascode_margin_mv = $&cascode_margin_mv"
 .endc
 .end
