@@ -97,3 +97,39 @@ Comparator bench stopping at a strobe edge
 ------------------------------------------
 One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a different sample in each of two runs.
 The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.
+
+Threshold point read at the end of the sweep
+--------------------------------------------
+The first device deck for M_TH's threshold point reset the circuit between sweeps, so the vth it compared
+with V_GS was the instance's value at the last sweep point (V_GS 1.1 V) and not the swept vector. The
+currents came out about 5% high (25.6 uA against 24.4 uA for 88u/0.45u at tt, 27 C, V_SB 0.65 V). The bias
+bench therefore saves vth with the sweep and compares it with V_GS point by point.
+
+NMOS reference spread with the process corner
+---------------------------------------------
+A resistorless reference of the hv NMOS (a bipolar-degenerated pair at L = 2u) followed the threshold point
+within 1% over temperature, but against it ran 3.3% lower at ss and 3.6% higher at ff than at tt (trial
+deck, 3.3 V, 27 C). The NMOS specific current at L = 2u moves by about 4% each way between ss and ff, while
+the current at which V_GS meets the model's vth moves by only 2.5%. The hv PMOS at L = 1u stays within about 1% of the threshold point over
+the locked corners, so the reference pair is now PMOS.
+
+Reference current following VDD
+-------------------------------
+With MB draining straight into the NMOS mirror, M_TH's bias rose 5% from 3.0 to 3.6 V (trial deck, tt,
+27 C). Most of it was MB's channel-length modulation, and the rest came from the mirror copy at GA, whose
+drain follows VDD and moved the pair's current ratio by 0.7%, about 0.2 mV of delta V_BE. MC now holds
+MB's drain a fixed 0.32 V below its source, and the mirror uses L = 10u. The bias bench now moves by 0.75
+to 1.05% between 3.0 and 3.6 V at every corner.
+
+HBT diodes stopped the threshold sweep
+--------------------------------------
+The first PMOS reference sat on npn13G2 diodes from VDD. At 85 C its trial deck stopped in the threshold
+device's DC sweep with a NaN from the self-heating temperature limit of the HBT. The top junctions are now
+substrate PNPs (pnpMPA) driven at the base, which carry no thermal node.
+
+Bias operating point found by source stepping
+---------------------------------------------
+With the start-up sized as for the beta multiplier (MS3 40u/0.45u, MS1 1u/1u), the bias bench needed
+source stepping at 11 of 33 corner and supply points and fell back to a transient operating point at 5,
+which the other benches would inherit. A weaker MS3 (4u/1u) and a longer MS1 (1u/4u) let all 33 converge
+without stepping, and START still settles below 10 mV.
