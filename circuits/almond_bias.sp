@@ -23,45 +23,63 @@ xct VTREF VSS cap_cmim w=10u l=10u
 
 * M_TH's bias, a specific-current reference of the hv PMOS
 * M_TH's threshold-point current is a nearly fixed share of the specific current, and over the
-* corners the hv PMOS at L = 1u follows it closer than the hv NMOS does. The PNPs' delta V_BE
-* (16:1, about 72 mV at 27 C) sets the pair's inversion level, so no resistor corner enters.
-* The substrate PNPs are driven at the base, so the pair currents flow as base currents.
-* The 2u x 10u emitter keeps the drop across rb below 1 mV.
-xq1 VSS S1 VDD pnpMPA a=20p p=24u
-xq2a VSS S2 VDD pnpMPA a=20p p=24u
-xq2b VSS S2 VDD pnpMPA a=20p p=24u
-xq2c VSS S2 VDD pnpMPA a=20p p=24u
-xq2d VSS S2 VDD pnpMPA a=20p p=24u
-xq2e VSS S2 VDD pnpMPA a=20p p=24u
-xq2f VSS S2 VDD pnpMPA a=20p p=24u
-xq2g VSS S2 VDD pnpMPA a=20p p=24u
-xq2h VSS S2 VDD pnpMPA a=20p p=24u
-xq2i VSS S2 VDD pnpMPA a=20p p=24u
-xq2j VSS S2 VDD pnpMPA a=20p p=24u
-xq2k VSS S2 VDD pnpMPA a=20p p=24u
-xq2l VSS S2 VDD pnpMPA a=20p p=24u
-xq2m VSS S2 VDD pnpMPA a=20p p=24u
-xq2n VSS S2 VDD pnpMPA a=20p p=24u
-xq2o VSS S2 VDD pnpMPA a=20p p=24u
-xq2p VSS S2 VDD pnpMPA a=20p p=24u
+* corners the hv PMOS follows it more closely than the hv NMOS does. The PNPs' delta V_BE
+* (16:1, about 72 mV at 27 C) sets the pair MA/MB at a fixed inversion level, so no resistor
+* corner enters.
+
+* delta V_BE
+* The 2u x 20u emitters keep the base-current drop across rb small, because it moved the bias
+* by 1.3% between the hbt corners with half the emitter area.
+xq1 VSS VSS E1 pnpMPA a=40p p=44u
+xq2a VSS VSS E2 pnpMPA a=40p p=44u
+xq2b VSS VSS E2 pnpMPA a=40p p=44u
+xq2c VSS VSS E2 pnpMPA a=40p p=44u
+xq2d VSS VSS E2 pnpMPA a=40p p=44u
+xq2e VSS VSS E2 pnpMPA a=40p p=44u
+xq2f VSS VSS E2 pnpMPA a=40p p=44u
+xq2g VSS VSS E2 pnpMPA a=40p p=44u
+xq2h VSS VSS E2 pnpMPA a=40p p=44u
+xq2i VSS VSS E2 pnpMPA a=40p p=44u
+xq2j VSS VSS E2 pnpMPA a=40p p=44u
+xq2k VSS VSS E2 pnpMPA a=40p p=44u
+xq2l VSS VSS E2 pnpMPA a=40p p=44u
+xq2m VSS VSS E2 pnpMPA a=40p p=44u
+xq2n VSS VSS E2 pnpMPA a=40p p=44u
+xq2o VSS VSS E2 pnpMPA a=40p p=44u
+xq2p VSS VSS E2 pnpMPA a=40p p=44u
+
+* PNP currents and level shift to the pair
+* MI1 and MI2 are long and in strong inversion, because 1% between them moves the bias by 18%.
+* MD1 and MD2 lift delta V_BE to the pair's sources. They leave the PNPs at ground, since PNPs
+* driven at the base from VDD stopped the whole driver's operating point from converging.
+xmin ISRC IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmip ISRC ISRC VDD VDD sg13_hv_pmos w=80u l=20u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmi1 F1 ISRC VDD VDD sg13_hv_pmos w=80u l=20u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmi2 F2 ISRC VDD VDD sg13_hv_pmos w=80u l=20u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xmd1 E1 E1 F1 F1 sg13_hv_pmos w=240u l=10u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
+xmd2 E2 E2 F2 F2 sg13_hv_pmos w=240u l=10u ng=12 as=51.6p ad=45.6p ps=285.2u pd=244.6u
 
 * PMOS pair
-* MA at five times MB's width puts MB near an inversion coefficient of 10. MC holds MB's drain a
-* fixed step below its source, because MB's drain level moved the current by 6% per volt of VDD.
-xma GA GA S1 VDD sg13_hv_pmos w=543u l=1u ng=20 as=111.3p ad=103.2p ps=605.5u pd=550.6u
-xmb DB GA S2 VDD sg13_hv_pmos w=108.6u l=1u ng=4 as=28.78p ad=20.63p ps=165u pd=110.1u
-xmc NC GA DB DB sg13_hv_pmos w=148u l=1u ng=6 as=35.52p ad=28.12p ps=200.2u pd=150.3u
+* MA at five times MB's width. Both share a well tied to F1, because with the well at VDD the
+* body effect took the headroom of the mirror copy at GA at 85 C.
+xma GA GA F2 F1 sg13_hv_pmos w=614.2u l=2u ng=20 as=125.9p ad=116.7p ps=683.8u pd=621.8u
+xmb NC GA F1 F1 sg13_hv_pmos w=122.84u l=2u ng=4 as=32.55p ad=23.34p ps=186.4u pd=124.4u
 
 * NMOS mirror
-* L = 10u, because GA follows VDD and the copy's channel-length modulation moved delta V_BE
-xmr1 NC NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmr2 GA NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmr3 VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* L = 10u. Longer units matched better but slowed the start-up past 3 us.
+xmr1a NC NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr1b NC NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr2a GA NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr2b GA NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr3a VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr3b VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr3c VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmr3d VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* VPTH, the pair's current less a fixed share of IBIAS
-* The pair's current rises about 4% less than the threshold point from -40 to 85 C. MPF takes a
-* flat 1.5 uA out of it, which steepens the slope to fit.
-xmpf VPTH VBP VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* VPTH, twice the pair's current less a fixed share of IBIAS
+* The pair's current rises 52% from -40 to 85 C against the threshold point's 82%. MPF takes a
+* flat 9.6 uA, a ratio of IBIAS through VBP, out of it, which makes up the slope.
+xmpf VPTH VBP VDD VDD sg13_hv_pmos w=7.03u l=1u ng=1 as=2.39p ad=2.39p ps=14.74u pd=14.74u
 xmpv VPTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M_TH's sink reference, from the VPTH leg
@@ -78,7 +96,7 @@ xms1 GA START VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * wire loads
 xcw1 GA VSS cparasitic c=20f
 xcw2 NC VSS cparasitic c=10f
-xcw3 S2 VSS cparasitic c=20f
+xcw3 F1 VSS cparasitic c=20f
 xcw4 VPTH VSS cparasitic c=20f
 xcw5 VNTH VSS cparasitic c=10f
 .ends almond_bias

@@ -110,26 +110,36 @@ NMOS reference spread with the process corner
 A resistorless reference of the hv NMOS (a bipolar-degenerated pair at L = 2u) followed the threshold point
 within 1% over temperature, but against it ran 3.3% lower at ss and 3.6% higher at ff than at tt (trial
 deck, 3.3 V, 27 C). The NMOS specific current at L = 2u moves by about 4% each way between ss and ff, while
-the current at which V_GS meets the model's vth moves by only 2.5%. The hv PMOS at L = 1u stays within about 1% of the threshold point over
-the locked corners, so the reference pair is now PMOS.
+the current at which V_GS meets the model's vth moves by only 2.5%. The hv PMOS at L = 1 to 2u follows the
+threshold point within about 1.5% over the locked corners, so the reference pair is now PMOS.
 
 Reference current following VDD
 -------------------------------
-With MB draining straight into the NMOS mirror, M_TH's bias rose 5% from 3.0 to 3.6 V (trial deck, tt,
-27 C). Most of it was MB's channel-length modulation, and the rest came from the mirror copy at GA, whose
-drain follows VDD and moved the pair's current ratio by 0.7%, about 0.2 mV of delta V_BE. MC now holds
-MB's drain a fixed 0.32 V below its source, and the mirror uses L = 10u. The bias bench now moves by 0.75
-to 1.05% between 3.0 and 3.6 V at every corner.
+In the first PMOS reference the pair's sources hung from VDD through the PNPs, and M_TH's bias rose 5% from
+3.0 to 3.6 V (trial deck, tt, 27 C). MB's drain sat on the NMOS mirror, so its V_DS followed VDD, and the
+mirror copy at GA moved the pair's current ratio by 0.7%, about 0.2 mV of delta V_BE. The reference now
+takes the pair's sources from PNPs at ground through current sources fed from IBIAS, so neither MB nor the
+mirror sees VDD, and the bias bench moves by at most 0.9% between 3.0 and 3.6 V.
 
 HBT diodes stopped the threshold sweep
 --------------------------------------
 The first PMOS reference sat on npn13G2 diodes from VDD. At 85 C its trial deck stopped in the threshold
-device's DC sweep with a NaN from the self-heating temperature limit of the HBT. The top junctions are now
-substrate PNPs (pnpMPA) driven at the base, which carry no thermal node.
+device's DC sweep with a NaN from the self-heating temperature limit of the HBT. The junctions are now
+substrate PNPs (pnpMPA), which carry no thermal node.
 
-Bias operating point found by source stepping
----------------------------------------------
-With the start-up sized as for the beta multiplier (MS3 40u/0.45u, MS1 1u/1u), the bias bench needed
-source stepping at 11 of 33 corner and supply points and fell back to a transient operating point at 5,
-which the other benches would inherit. A weaker MS3 (4u/1u) and a longer MS1 (1u/4u) let all 33 converge
-without stepping, and START still settles below 10 mV.
+Driver operating point lost to the bias
+---------------------------------------
+With substrate PNPs driven at the base from VDD, the bias bench alone converged, but in the trim bench's
+sweep deck the whole driver's operating point fell back to a transient operating point at tt, ss_cold and
+ff_cold. Each of the sweep's 65 operating points then took several seconds, and the trim bench at ff_cold
+ran past its 20 minutes. With the PNPs at ground, their emitters lifted by the diodes MD1
+and MD2, all 60 points converge by gmin stepping, and trim at ff_cold, 4 mA takes 118 s.
+
+Bias mismatch from the level shift
+----------------------------------
+The first level shift used 40u/10u diodes in strong inversion fed by 40u/1u copies of VBP, and the bias
+current spread with 28% sigma over 20 mismatch samples (bias bench, tt). A 1% difference between the two
+feeds moves the bias by about 18%, and the diodes turned the feeds' 0.8% mismatch into several mV. The feeds
+are now 80u/20u copies of their own diode, the diodes 240u/10u, and the NMOS mirror 10u/10u units, which
+gives 4.0% sigma against 3.2% for the beta multiplier. Units of 10u/20u matched better, but the bias then
+took 3.3 us to settle after the supply ramp at ss_hot, against 1.4 us now.
