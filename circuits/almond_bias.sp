@@ -96,7 +96,12 @@ xmr3d VPTH NC VSS VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 * VPTH, twice the pair's current less a fixed share of IBIAS
 * The pair's current rises 52% from -40 to 85 C against the threshold point's 82%. MPF takes a
 * flat 9.6 uA, a ratio of IBIAS through VBP, out of it, which makes up the slope.
-xmpf VPTH VBP VDD VDD sg13_hv_pmos w=7.03u l=1u ng=1 as=2.39p ad=2.39p ps=14.74u pd=14.74u
+* MPF feeds VPTH through the wide diode MPS. Below 9.6 uA of mirror current MPS and MPV share it
+* 16:1, so MPV never turns off. Fed straight into VPTH, MPF held VPTH at VDD over the lower third
+* of the reference's range, M_TH's legs floated there, and the driver's operating point failed.
+* MPF is 7.1u to make up for its lower V_DS.
+xmpf FLAT VBP VDD VDD sg13_hv_pmos w=7.1u l=1u ng=1 as=2.41p ad=2.41p ps=14.88u pd=14.88u
+xmps VPTH VPTH FLAT FLAT sg13_hv_pmos w=80u l=1u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 xmpv VPTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M_TH's sink reference, from the VPTH leg
@@ -116,4 +121,5 @@ xcw2 NC VSS cparasitic c=10f
 xcw3 F1 VSS cparasitic c=20f
 xcw4 VPTH VSS cparasitic c=20f
 xcw5 VNTH VSS cparasitic c=10f
+xcw6 FLAT VSS cparasitic c=10f
 .ends almond_bias

@@ -214,3 +214,27 @@ feeds moves the bias by about 18%, and the diodes turned the feeds' 0.8% mismatc
 are now 80u/20u copies of their own diode, the diodes 240u/10u, and the NMOS mirror 10u/10u units, which
 gives 4.0% sigma against 3.2% for the beta multiplier. Units of 10u/20u matched better, but the bias then
 took 3.3 us to settle after the supply ramp at ss_hot, against 1.4 us now.
+
+VPTH held at VDD by the flat current
+------------------------------------
+With the PMOS reference and M_TH's regulated diode together, no DC operating point of the whole driver
+converged. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and each point fell back
+to a transient operating point of about 40 s, so the trim bench ran past its 20 minutes (trim bench's sweep
+deck, balance and full-switch points, tt, 4 mA). At ff_cold the transient operating point failed as well, and
+at ss_hot source stepping converged with the comparator's latch metastable (HOLD and HOLD_BAR both at 1.28 V,
+with 89 uA of extra supply current).
+
+The bias block alone converged. With a second bias block in the deck, the driver converged when the replica
+took VPTH from the older beta multiplier and VNTH from the new reference, and failed the other way round. MPF
+fed its flat 9.6 uA straight into VPTH, so whenever the mirror sank less than that, MPV was off and VPTH sat
+at VDD. This covers about the lower third of the reference's range (9.6 of 34 uA at tt). There MTHP and MBP3
+carry nothing, and the diode amplifier can only turn M_TH off, which leaves DTH with no current through either
+device. Before, M_TH was a plain diode that held its own node, and the driver converged with the same dead
+range (Driver operating point lost to the bias). With MPF removed, or cut to 1u, the deck converged in 6 s.
+
+MPF now feeds VPTH through MPS, an 80u/1u diode beside MPV. Below 9.6 uA of mirror current the two share it
+16:1, so MPV is never off, and above that MPS passes MPF's current as before. MPF then sits at 0.39 V of V_DS
+at the cold corners instead of 1.2 V and lost about 1% of its current, so it went from 7.03u to 7.1u. The
+balance and full-switch points converge by dynamic gmin stepping at all four locked corners at 4 and 12 mA, in
+5 to 10 s for the two points, and the trim bench at tt, 4 mA takes 236 s. The bias bench moved by at most 0.3 points at
+the locked corners and the crossings, and the start-up times by under 0.02 us.
