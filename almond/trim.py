@@ -74,20 +74,26 @@ def code_error(final, best):
     return final - best
 
 
-def read_codes(log):
-    """Per-code swing, replica swing, from the sweep log's 'code N high=... replica=...' and 'code N low=...' lines."""
-    try:
-        highs = {int(code): (float(high), float(replica))
-                 for code, high, replica in re.findall(r"(?m)^code (\d+) high=(\S+) replica=(\S+)$", log)}
-        lows = {int(code): float(low) for code, low in re.findall(r"(?m)^code (\d+) low=(\S+)$", log)}
-    except ValueError as error:
-        raise TrimError(f"sweep log: {error}") from error
-    if sorted(highs) != list(range(CODES)) or sorted(lows) != list(range(CODES)):
-        raise TrimError(f"sweep log: codes are missing, found {len(highs)} high and {len(lows)} low lines")
-    swings = [highs[code][0] - lows[code] for code in range(CODES)]
-    replicas = [highs[code][1] for code in range(CODES)]
-    if not all(math.isfinite(value) for value in swings + replicas):
-        raise TrimError("sweep log: a swing is not finite")
+def code_swings(table, drive=0.8):
+    """Per-code swing of the gate, G_P at +drive less G_P at -drive, and the replica's figure at +drive.
+
+    The table holds one row per code and polarity, with columns code, drive, gate and replica.
+    """
+    codes = np.asarray(table["code"], dtype=float)
+    drives = np.asarray(table["drive"], dtype=float)
+    rounded = np.round(codes)
+    if np.any(np.abs(codes - rounded) > 1e-6) or np.any(np.abs(np.abs(drives) - drive) > 1e-6):
+        raise TrimError(f"sweep table: codes must be whole and drives +-{drive} V")
+    swings, replicas = [], []
+    for code in range(CODES):
+        high = np.flatnonzero((rounded == code) & (drives > 0))
+        low = np.flatnonzero((rounded == code) & (drives < 0))
+        if len(high) != 1 or len(low) != 1:
+            raise TrimError(f"sweep table: code {code} has {len(high)} high and {len(low)} low rows, not one each")
+        swings.append(float(table["gate"][high[0]] - table["gate"][low[0]]))
+        replicas.append(float(table["replica"][high[0]]))
+    if len(codes) != 2 * CODES:
+        raise TrimError(f"sweep table: {len(codes)} rows, not {2 * CODES}")
     return swings, replicas
 
 

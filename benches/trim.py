@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from almond.trim import CODES, TrimError, balance_point, best_code, code_error, read_codes, read_table, read_values  # noqa: E402
+from almond.trim import CODES, TrimError, balance_point, best_code, code_error, code_swings, read_table, read_values  # noqa: E402
 
 SETTLED_NS = 3550
 
@@ -70,6 +70,10 @@ xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.
 * The sense filter holds the VCSEL-side drain's balanced level through a symbol, so the sweep holds it too.
 vhold xdut.xsense.sense 0 dc {sense}
 
+* A 1 Tohm shunt on every node. Without it the rsil models' internal nodes left singular matrices at
+* most sweep points, and the sweep took four times as long.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 alter vin dc = {balance}
@@ -85,17 +89,29 @@ let vds_th = v(xdut.dth) - v(xdut.trep)
 let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
 let replica = v(xdut.rail) - v(xdut.vovn)
 echo "balance replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"
-{codes}.endc
+
+* every code at one polarity, then at the other, each point starting from the last
+dc vcode 0 31 1 vin -0.8 0.8 1.6
+let code = v(code)
+let drive = v(srcp) - v(srcn)
+let gate = v(xdut.g_p)
+let replica = sqrt(2) * (v(xdut.rail) - v(xdut.swrep))
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata sweep.txt code drive gate replica
+.endc
 .end
 """
 
 PINS = """\
-* logic pins through 1k, code 16 and DONE high
-vtrim0 trim0_source 0 0
-vtrim1 trim1_source 0 0
-vtrim2 trim2_source 0 0
-vtrim3 trim3_source 0 0
-vtrim4 trim4_source 0 {{dvdd}}
+* logic pins through 1k, the code from VCODE (16 for the balance point) and DONE high
+vcode code 0 dc 16
+btrim0 trim0_source 0 v={{dvdd}} * (floor(v(code) + 0.5) - 2 * floor(floor(v(code) + 0.5) / 2))
+btrim1 trim1_source 0 v={{dvdd}} * (floor((v(code) + 0.5) / 2) - 2 * floor(floor((v(code) + 0.5) / 2) / 2))
+btrim2 trim2_source 0 v={{dvdd}} * (floor((v(code) + 0.5) / 4) - 2 * floor(floor((v(code) + 0.5) / 4) / 2))
+btrim3 trim3_source 0 v={{dvdd}} * (floor((v(code) + 0.5) / 8) - 2 * floor(floor((v(code) + 0.5) / 8) / 2))
+btrim4 trim4_source 0 v={{dvdd}} * (floor((v(code) + 0.5) / 16) - 2 * floor(floor((v(code) + 0.5) / 16) / 2))
 rtrim0 trim0_source trim0 1k
 rtrim1 trim1_source trim1 1k
 rtrim2 trim2_source trim2 1k
@@ -126,19 +142,6 @@ echo "calibrated code=$&code done=$&finished"
 .end
 """
 
-CODE_STEP = """\
-{alters}
-alter vin dc = 0.8
-op
-let high = v(xdut.g_p)
-let replica = sqrt(2) * (v(xdut.rail) - v(xdut.swrep))
-echo "code {code} high=$&high replica=$&replica"
-alter vin dc = -0.8
-op
-let low = v(xdut.g_p)
-echo "code {code} low=$&low"
-"""
-
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed to load|cannot open")
 
 
@@ -157,7 +160,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     dut = DUT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
     try:
-        figures = measure(folder, dut, float(os.environ["SIGNOFF_DVDD"]))
+        figures = measure(folder, dut)
     except TrimError as error:
         sys.exit(f"trim: {error}")
     for name, value in figures:
@@ -169,7 +172,7 @@ def main():
         sys.exit(f"trim: swing at code 15 is only {ratio} of sqrt2 V_OV, so the sweep saw no real swing")
 
 
-def measure(folder, dut, dvdd):
+def measure(folder, dut):
     pins = PINS.format()
 
     # balance: equal drain currents, found by the floating data source
@@ -179,13 +182,9 @@ def measure(folder, dut, dvdd):
     sense = float(np.interp(drive, sweep["drive"], sweep["sense"]))
 
     # overdrive at balance, then both polarities of every code
-    steps = []
-    for code in range(CODES):
-        alters = "\n".join(f"alter vtrim{bit} dc = {dvdd * (code >> bit & 1)}" for bit in range(5))
-        steps.append(CODE_STEP.format(alters=alters, code=code))
-    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, sense=sense, codes="".join(steps)), folder)
+    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, sense=sense), folder)
     point = read_values(log, "balance", ("replica", "vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "vds_rep", "vds_th", "rep"))
-    swings, replicas = read_codes(log)
+    swings, replicas = code_swings(read_table(folder / "sweep.txt", ("code", "drive", "gate", "replica")))
 
     overdrive = point["vgs"] - point["vth"]
     target = math.sqrt(2) * overdrive

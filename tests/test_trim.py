@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from almond.trim import TrimError, balance_point, best_code, code_error, read_codes, read_table, read_values
+from almond.trim import TrimError, balance_point, best_code, code_error, code_swings, read_table, read_values
 
 DRIVE = np.linspace(-0.3, 0.3, 121)
 CENTRE = 0.0123
@@ -94,24 +94,34 @@ def test_code_error_out_of_range_fails(final, best):
         code_error(final, best)
 
 
-def sweep_log(codes=range(32), low="0.9"):
-    lines = []
-    for code in codes:
-        lines.append(f"code {code} high=1.6 replica={0.30 + 0.001 * code}")
-        lines.append(f"code {code} low={low}")
-    return "\n".join(lines) + "\n"
+def sweep_table(codes=range(32), low=0.9, drive=0.8):
+    rows = [(code, sign * drive, 1.6 if sign > 0 else low, 0.30 + 0.001 * code) for code in codes for sign in (-1, 1)]
+    return {name: np.array([row[k] for row in rows]) for k, name in enumerate(("code", "drive", "gate", "replica"))}
 
 
-def test_read_codes_known():
-    swings, replicas = read_codes(sweep_log())
+def test_code_swings_known():
+    swings, replicas = code_swings(sweep_table())
     assert swings == pytest.approx([0.7] * 32)
     assert replicas[0] == pytest.approx(0.30) and replicas[31] == pytest.approx(0.331)
 
 
-@pytest.mark.parametrize("log", [sweep_log(range(31)), sweep_log(low="nan"), sweep_log(low="0.9V"), ""])
-def test_read_codes_garbled_fails(log):
+def test_code_swings_in_any_row_order():
+    table = sweep_table()
+    table["gate"] = table["gate"] + 0.01 * table["code"] * (table["drive"] > 0)
+    order = np.arange(64)[::-1]
+    swings, _ = code_swings({name: values[order] for name, values in table.items()})
+    assert swings[0] == pytest.approx(0.7) and swings[31] == pytest.approx(0.7 + 0.31)
+
+
+@pytest.mark.parametrize("table", [
+    sweep_table(range(31)),
+    sweep_table(drive=0.5),
+    {**sweep_table(), "code": sweep_table()["code"] + 0.3},
+    {name: np.concatenate([values, values[:2]]) for name, values in sweep_table().items()},
+])
+def test_code_swings_garbled_fails(table):
     with pytest.raises(TrimError):
-        read_codes(log)
+        code_swings(table)
 
 
 def test_read_values_known():
