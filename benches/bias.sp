@@ -5,7 +5,13 @@
 vvdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
-xbias ibias vbp vcasn vtref vpth vnth vdd 0 almond_bias
+* range 0 select lines at VDD level through 1k
+rrange0_h range0_h 0 1k
+rrange0_l vdd range0_l 1k
+rrange1_h range1_h 0 1k
+rrange1_l vdd range1_l 1k
+
+xbias ibias vbp vcasn vtref vpth vnth range0_h range0_l range1_h range1_l vdd 0 almond_bias
 
 * M_TH's source and sink as in almond_replica, the PMOS draining at M_TH's drain level
 xsource mth_drain vpth vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

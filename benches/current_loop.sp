@@ -8,6 +8,7 @@
 vclose fb trep 0
 vclose_drain vcg vcg_amp 0
 vclose_diode vovn_gate vovn 0
+vclose_servo vtc_ref vtc 0
 
 * probe between OPOUT and GSET
 vinj gset opout dc 0 ac 1

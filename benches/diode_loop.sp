@@ -8,6 +8,7 @@
 vclose fb trep 0
 vclose_current gset opout 0
 vclose_drain vcg vcg_amp 0
+vclose_servo vtc_ref vtc 0
 
 * probe between VOVN and M_TH's gate
 vinj vovn_gate vovn dc 0 ac 1

@@ -8,6 +8,7 @@
 vclose fb trep 0
 vclose_current gset opout 0
 vclose_diode vovn_gate vovn 0
+vclose_servo vtc_ref vtc 0
 
 * probe between VCG_AMP and VCG
 vinj vcg vcg_amp dc 0 ac 1

@@ -25,7 +25,9 @@ rt3 trim3 0 1k
 rdone dvdd done 1k
 rclk cmp_clk 0 1k
 
-xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
+.include include/range.sp
+
+xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
 
 .control
 set num_threads=1
@@ -37,7 +39,7 @@ let vcsel_share_pct = 100 * i(vsensep) / v(imod_value)
 let on_vds = @n.xdut.xout.xmp.nsg13_hv_nmos[vds]
 let on_vdsat = @n.xdut.xout.xmp.nsg13_hv_nmos[vdss]
 let on_margin_mv = 1000 * (on_vds - on_vdsat)
-let tail = @n.xdut.xout.xmp.nsg13_hv_nmos[ids] + @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+let tail = i(vsensep) + i(vsensen)
 let tail_error_pct = 100 * (tail / v(imod_value) - 1)
 let tail_v = v(xdut.xout.tail)
 let outp_v = v(outp)
@@ -63,7 +65,7 @@ echo "vcsel_off_pct = $&vcsel_off_pct"
 * zero input, near balance, where the tail sits lowest
 alter vin dc = 0
 op
-let tail = @n.xdut.xout.xmp.nsg13_hv_nmos[ids] + @n.xdut.xout.xmn.nsg13_hv_nmos[ids]
+let tail = i(vsensep) + i(vsensen)
 let balance_tail_error_pct = 100 * (tail / v(imod_value) - 1)
 let balance_tail_v = v(xdut.xout.tail)
 let cascode_margin_mv = 1000 * (@n.xdut.xout.xmtc.nsg13_hv_nmos[vds] - @n.xdut.xout.xmtc.nsg13_hv_nmos[vdss])

@@ -28,7 +28,9 @@ vld vld 0 {vdd}
 * calibration logic
 .include include/calibration.sp
 
-xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
+.include include/range.sp
+
+xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
 
 .control
 set num_threads=1
@@ -51,8 +53,12 @@ echo "final_code = $&final_code"
 meas tran idd avg i(vdd) from=3.61u to=3.70u
 let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
-meas tran off_dummy avg i(vsensen) from=3.711u to=3.721u
-meas tran off_vcsel avg i(vsensep) from=3.731u to=3.741u
+* The average is taken as a charge over 10 ns, because meas avg fails when the step has grown so
+* far in the hold that only one time point lies in the window.
+meas tran off_dummy_charge integ i(vsensen) from=3.711u to=3.721u
+meas tran off_vcsel_charge integ i(vsensep) from=3.731u to=3.741u
+let off_dummy = off_dummy_charge / 10n
+let off_vcsel = off_vcsel_charge / 10n
 let off_worse = max(abs(off_dummy), abs(off_vcsel))
 let off_pct = 100 * off_worse / v(imod_value)[0]
 echo "off_pct = $&off_pct"

@@ -8,6 +8,7 @@
 vclose gset opout 0
 vclose_drain vcg vcg_amp 0
 vclose_diode vovn_gate vovn 0
+vclose_servo vtc_ref vtc 0
 
 * probe between TREP and FB
 vinj fb trep dc 0 ac 1

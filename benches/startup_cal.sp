@@ -23,7 +23,9 @@ cmid mid 0 10n
 
 .include include/calibration.sp
 
-xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
+.include include/range.sp
+
+xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
 
 .control
 set num_threads=1

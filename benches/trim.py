@@ -22,6 +22,7 @@ DUT = """\
 .include {netlist}
 .include {root}/circuits/almond_top.sp
 .include {root}/benches/include/vcsel.sp
+.include {root}/benches/include/range.sp
 
 vdd vdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
@@ -35,7 +36,10 @@ vin srcp srcn dc 0
 rsrcp srcp dinp 50
 rsrcn srcn dinn 50
 
-xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out almond_top
+xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
+
+* active output segments, for the replica's current check
+vsegments segments 0 {{range_code > 0 ? 2 : 1}}
 """
 
 BALANCE = """\
@@ -61,11 +65,11 @@ SWEEP = """\
 * Almond trim bench, the balance point and the DC sweep of the 32 codes
 {dut}
 {pins}
-* bench-owned reference of the output device, at the VCSEL-side device's node voltages, without mismatch
+* bench-owned reference of one segment's VCSEL-side device, at that device's node voltages, without mismatch
 erefd refd 0 outp 0 1
 erefg refg 0 xdut.g_p 0 1
 erefs refs 0 xdut.xout.tail 0 1
-xref refd refg refs 0 sg13_hv_nmos w=231u l=0.45u ng=22 mm_ok=0 as=47.04p ad=43.89p ps=261u pd=239.4u
+xref refd refg refs 0 sg13_hv_nmos w=126u l=0.45u ng=12 mm_ok=0 as=27.09p ad=23.94p ps=152.16u pd=130.56u
 
 * The sense filter holds the VCSEL-side drain's balanced level through a symbol, so the sweep holds it too.
 vhold xdut.xsense.sense 0 dc {sense}
@@ -88,7 +92,8 @@ let vds_rep = v(xdut.drep) - v(xdut.trep)
 let vds_th = v(xdut.dth) - v(xdut.trep)
 let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
 let replica = v(xdut.rail) - v(xdut.vovn)
-echo "balance replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"
+let segments = v(segments)
+echo "balance segments=$&segments replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"
 
 * every code at one polarity, then at the other, each point starting from the last
 dc vcode 0 31 1 vin -0.8 0.8 1.6
@@ -183,7 +188,7 @@ def measure(folder, dut):
 
     # overdrive at balance, then both polarities of every code
     log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, sense=sense), folder)
-    point = read_values(log, "balance", ("replica", "vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "vds_rep", "vds_th", "rep"))
+    point = read_values(log, "balance", ("replica", "vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "vds_rep", "vds_th", "rep", "segments"))
     swings, replicas = code_swings(read_table(folder / "sweep.txt", ("code", "drive", "gate", "replica")))
 
     overdrive = point["vgs"] - point["vth"]
@@ -221,7 +226,7 @@ def measure(folder, dut):
     figures += [
         ("lsb_mv", f"{1000 * lsb:.4f}"),
         ("swing_replica_error_lsb", f"{max(abs(r - s) for r, s in zip(replicas, swings)) / lsb:.3f}"),
-        ("rep_current_error_pct", f"{100 * (point['rep'] / (point['tail'] / 20) - 1):.3f}"),
+        ("rep_current_error_pct", f"{100 * (point['rep'] / (point['tail'] / (12 * point['segments'])) - 1):.3f}"),
         ("best_code", f"{best}"),
         ("final_code", f"{int(calibrated['code'])}"),
         ("code_error_signed_lsb", f"{error}"),

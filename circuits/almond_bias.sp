@@ -1,5 +1,5 @@
 * Almond bias, with the cascode and tail references and M_TH's threshold-point current
-.subckt almond_bias IBIAS VBP VCASN VTREF VPTH VNTH VDD VSS
+.subckt almond_bias IBIAS VBP VCASN VTREF VPTH VNTH RANGE0_H RANGE0_L RANGE1_H RANGE1_L VDD VSS
 
 * IBIAS diode, the NMOS unit and gate line of every NMOS sink
 * 10u/1u at 50 uA. Every NMOS sink in the IP uses L = 1u and 10u of W per 50 uA.
@@ -18,23 +18,73 @@ xmnc VCASN IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u p
 * resistor to hold it the dummy side lost current for a few bits. Decoupled to VDD, which it follows.
 xcasn VDD VCASN cap_cmim w=36.5u l=36.5u
 
-* V_TREF, 3/13 of VDD, 0.69 V at 3.0 V
-* The VCSEL hangs from VDD, so its drain level follows VDD, and a ratio of like units takes the
-* sheet corner out. Above 0.69 V at ss_hot, 12 mA more of I_M goes to the dummy, and below it
-* the tail leaves compliance at the crossing.
-xrt1 VDD RT1 VSS rhigh w=1u l=8u
-xrt2 RT1 RT2 VSS rhigh w=1u l=8u
-xrt3 RT2 RT3 VSS rhigh w=1u l=8u
-xrt4 RT3 RT4 VSS rhigh w=1u l=8u
-xrt5 RT4 RT5 VSS rhigh w=1u l=8u
-xrt6 RT5 RT6 VSS rhigh w=1u l=8u
-xrt7 RT6 RT7 VSS rhigh w=1u l=8u
-xrt8 RT7 RT8 VSS rhigh w=1u l=8u
-xrt9 RT8 RT9 VSS rhigh w=1u l=8u
-xrt10 RT9 VTREF VSS rhigh w=1u l=8u
-xrt11 VTREF RT11 VSS rhigh w=1u l=8u
-xrt12 RT11 RT12 VSS rhigh w=1u l=8u
-xrt13 RT12 VSS VSS rhigh w=1u l=8u
+* V_TREF, a ratio of VDD selected by the range
+* The VCSEL hangs from VDD, so its drain level follows VDD, and a ratio of like units takes the sheet
+* corner out. The on device's drain sits lower as I_M rises, while the tail wants V_TREF as high as
+* that drain allows, so each range takes its own tap: 16, 14, 13 and 12 of 52 units, 0.92, 0.81,
+* 0.75 and 0.69 V at 3.0 V. At 0.69 V in range 0 the tail lost current at every crossing and the
+* 4 mA crossing was 46.8% at ss_hot.
+xrt1 VDD RT1 VSS rhigh w=1u l=2u
+xrt2 RT1 RT2 VSS rhigh w=1u l=2u
+xrt3 RT2 RT3 VSS rhigh w=1u l=2u
+xrt4 RT3 RT4 VSS rhigh w=1u l=2u
+xrt5 RT4 RT5 VSS rhigh w=1u l=2u
+xrt6 RT5 RT6 VSS rhigh w=1u l=2u
+xrt7 RT6 RT7 VSS rhigh w=1u l=2u
+xrt8 RT7 RT8 VSS rhigh w=1u l=2u
+xrt9 RT8 RT9 VSS rhigh w=1u l=2u
+xrt10 RT9 RT10 VSS rhigh w=1u l=2u
+xrt11 RT10 RT11 VSS rhigh w=1u l=2u
+xrt12 RT11 RT12 VSS rhigh w=1u l=2u
+xrt13 RT12 RT13 VSS rhigh w=1u l=2u
+xrt14 RT13 RT14 VSS rhigh w=1u l=2u
+xrt15 RT14 RT15 VSS rhigh w=1u l=2u
+xrt16 RT15 RT16 VSS rhigh w=1u l=2u
+xrt17 RT16 RT17 VSS rhigh w=1u l=2u
+xrt18 RT17 RT18 VSS rhigh w=1u l=2u
+xrt19 RT18 RT19 VSS rhigh w=1u l=2u
+xrt20 RT19 RT20 VSS rhigh w=1u l=2u
+xrt21 RT20 RT21 VSS rhigh w=1u l=2u
+xrt22 RT21 RT22 VSS rhigh w=1u l=2u
+xrt23 RT22 RT23 VSS rhigh w=1u l=2u
+xrt24 RT23 RT24 VSS rhigh w=1u l=2u
+xrt25 RT24 RT25 VSS rhigh w=1u l=2u
+xrt26 RT25 RT26 VSS rhigh w=1u l=2u
+xrt27 RT26 RT27 VSS rhigh w=1u l=2u
+xrt28 RT27 RT28 VSS rhigh w=1u l=2u
+xrt29 RT28 RT29 VSS rhigh w=1u l=2u
+xrt30 RT29 RT30 VSS rhigh w=1u l=2u
+xrt31 RT30 RT31 VSS rhigh w=1u l=2u
+xrt32 RT31 RT32 VSS rhigh w=1u l=2u
+xrt33 RT32 RT33 VSS rhigh w=1u l=2u
+xrt34 RT33 RT34 VSS rhigh w=1u l=2u
+xrt35 RT34 RT35 VSS rhigh w=1u l=2u
+xrt36 RT35 TAP0 VSS rhigh w=1u l=2u
+xrt37 TAP0 RT37 VSS rhigh w=1u l=2u
+xrt38 RT37 TAP1 VSS rhigh w=1u l=2u
+xrt39 TAP1 TAP2 VSS rhigh w=1u l=2u
+xrt40 TAP2 TAP3 VSS rhigh w=1u l=2u
+xrt41 TAP3 RT41 VSS rhigh w=1u l=2u
+xrt42 RT41 RT42 VSS rhigh w=1u l=2u
+xrt43 RT42 RT43 VSS rhigh w=1u l=2u
+xrt44 RT43 RT44 VSS rhigh w=1u l=2u
+xrt45 RT44 RT45 VSS rhigh w=1u l=2u
+xrt46 RT45 RT46 VSS rhigh w=1u l=2u
+xrt47 RT46 RT47 VSS rhigh w=1u l=2u
+xrt48 RT47 RT48 VSS rhigh w=1u l=2u
+xrt49 RT48 RT49 VSS rhigh w=1u l=2u
+xrt50 RT49 RT50 VSS rhigh w=1u l=2u
+xrt51 RT50 RT51 VSS rhigh w=1u l=2u
+xrt52 RT51 VSS VSS rhigh w=1u l=2u
+
+* tap select, a pass tree on the range bits
+* VTREF drives only the rail OTA's follower gate and its capacitor, so the switches carry no current.
+xsa0 TAP0 RANGE0_L MUXA VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsa1 TAP1 RANGE0_H MUXA VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb0 TAP2 RANGE0_L MUXB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsb1 TAP3 RANGE0_H MUXB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc0 MUXA RANGE1_L VTREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc1 MUXB RANGE1_H VTREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xct VTREF VSS cap_cmim w=20u l=20u
 xcwt VTREF VSS cparasitic c=20f
 

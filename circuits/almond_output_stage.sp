@@ -1,48 +1,96 @@
-* Almond output pair over its cascoded tail
-.subckt almond_output_stage OUT_P OUT_N G_P G_N IMSET VTC VCASN VDD VSS
+* Almond output pair in two segments over their cascoded tails
+.subckt almond_output_stage OUT_P OUT_N G_P G_N IMSET VTC VTC_REF VCASN RANGE0_H RANGE0_L RANGE1_H RANGE1_L VBN VBP VDD VSS
 
-* switching pair
-* 2 x 220u gives V_OV near 0.24 V at I_M/2 = 2 mA, ss -40 C, for the off-side budget.
-* The VCSEL side is 10% wider than the dummy side. The VCSEL network loads OUT_P more than
-* the cascode loads DUM, which took 1 to 1.5 points off the crossing with equal devices.
-xmp OUT_P G_P TAIL VSS sg13_hv_nmos w=231u l=0.45u ng=22 as=47.04p ad=43.89p ps=261u pd=239.4u
-xmn DUM G_N TAIL VSS sg13_hv_nmos w=209u l=0.45u ng=22 as=42.56p ad=39.71p ps=237u pd=217.4u
+* segment 0, always on
+* 126u a side puts the 4 mA eye on half the tail capacitance of one 252u pair and keeps the off side
+* near 2% of I_M at ss_hot. The VCSEL side is 10% wider than the dummy side, because the VCSEL network
+* loads OUT_P more than the cascode loads DUM. Its fingers are M_REP's 10.5u.
+xmp OUT_P G_P TAIL VSS sg13_hv_nmos w=126u l=0.45u ng=12 as=27.09p ad=23.94p ps=152.16u pd=130.56u
+xmn DUM G_N TAIL VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+xmtc TAIL VTB TB VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+xmt TB IMSET VSS VSS sg13_hv_nmos w=1800u l=0.5u ng=300 as=343.8p ad=342p ps=1926.6u pd=1914u
+
+* segment 1, on from range 1 up
+* Its gates load G_P and G_N in every range. Idle, its cascode gate is held at VSS and the tail floats.
+xmp1 OUT_P G_P TAIL1 VSS sg13_hv_nmos w=126u l=0.45u ng=12 as=27.09p ad=23.94p ps=152.16u pd=130.56u
+xmn1 DUM G_N TAIL1 VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+xmtc1 TAIL1 VTB1 TB1 VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+xmt1 TB1 IMSET VSS VSS sg13_hv_nmos w=1800u l=0.5u ng=300 as=343.8p ad=342p ps=1926.6u pd=1914u
+
+* segment 1 cascode gate, passed when either range bit is high
+xsg1a VTB RANGE0_H VTB1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsg1b VTB RANGE1_H VTB1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsd1a VTB1 RANGE0_L SD1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsd1b SD1 RANGE1_L VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * dummy-side cascode
-* Same density as the pair, so DUM follows OUT_P's balanced level as I_M moves
-xmcas OUT_N VCASN DUM VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
+xmcas OUT_N VCASN DUM VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=248.96u pd=228.36u
 
-* tail, 100 times the IMSET branch
-* The cascode's drain is TAIL, and every 0.25 pF there takes about 4 points off the
-* crossing at 4 mA, so it is kept narrow and the bottom device takes the width.
-* Both devices repeat their reference's finger exactly (8u and 32u). With 20u and 40u fingers
-* the narrow-width shift of vth left the tail 1.5 to 3% below 100 IMSET at every corner.
-xmtc TAIL VTC TB VSS sg13_hv_nmos w=800u l=0.45u ng=100 as=154.4p ad=152p ps=854.6u pd=838u
-xmt TB IMSET VSS VSS sg13_hv_nmos w=3200u l=0.5u ng=100 as=617.6p ad=608p ps=3302.6u pd=3238u
+* reference, one unit per active segment
+* Each unit is a hundredth of a segment's tail in bottom fingers, so the IMSET current splits over the
+* active units and I_M stays 100 IMSET in every range. Unit 1 is switched at its drain. The cascodes'
+* gate VTC_REF is joined to VTC at the top level, and the servo's loop bench breaks it there.
+xmcr IMSET VTC_REF TR VSS sg13_hv_nmos w=12u l=0.45u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xmtr TR IMSET VSS VSS sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
+xsr1a IMSET RANGE0_H RD1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsr1b IMSET RANGE1_H RD1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcr1 RD1 VTC_REF TR1 VSS sg13_hv_nmos w=12u l=0.45u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xmtr1 TR1 IMSET VSS VSS sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 
-* wide-swing reference
-xmcr IMSET VTC TR VSS sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmtr TR IMSET VSS VSS sg13_hv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-
-* cascode bias from a copy of IMSET
-* MCB at 1/3.6 of MCR's width puts the tail device's V_DS near 0.9 V_OV of the cascode,
-* which keeps it saturated from 4 to 12 mA. A resistor in its place gives a drop that grows as I_M and
-* leaves the tail device in triode at 4 mA, where the tail current then follows TAIL.
-xmtb PB IMSET VSS VSS sg13_hv_nmos w=32u l=0.5u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* tail cascode bias from one bottom finger's current
+* MCB at four times that current puts TB near 0.3 V at the top of each range.
+xmtb PB IMSET VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmpb PB PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpc VTC PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmcb VTC VTC VSS VSS sg13_hv_nmos w=2.2u l=0.45u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xmpc VTB PB VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmcb VTB VTB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* tail gate decoupling
-* Both gate lines have ns time constants, and TAIL's dip at every edge kicks them through
-* the tail devices' Cgd, which made the tail current follow the data pattern.
+* reference servo
+* TAIL sits at 0.40 to 0.45 V at balance at ss_hot, 3.0 V, where the tail cascode is out of saturation and
+* TB falls below TR. A mirror read at its reference's drain level was 3.8% low there. The servo moves the
+* reference cascodes' gate VTC until TR equals TB, so the reference bottom sees the tail bottom's V_DS and the
+* IMSET line carries whatever gate voltage the tail needs. Moving the tail cascode's own gate instead pushed
+* it into triode and cost 0.7 points of crossing at 12 mA.
+* PMOS followers lift TB and TR by about 1 V into an NMOS pair, so VTC can reach the 1.5 V it needs.
+* The servo runs from IBIAS and not from IMSET. With its tail on the IMSET line, a start with VTC low let
+* IMSET rise without bound, and the tail then held VTC low.
+xmf1 VSS TB LIFT_B VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmf2 VSS TR LIFT_R VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmfs1 LIFT_B VBP VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA
+xmfs2 LIFT_R VBP VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA
+xma1 MIRS LIFT_B SERVO_T VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xma2 SERVO_OUT LIFT_R SERVO_T VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmat SERVO_T VBN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+xmm1 MIRS MIRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmm2 SERVO_OUT MIRS VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output follower
+* The pair's common source sits near 0.9 V at ff_cold, so the OTA's output runs a V_GS above VTC, where
+* both output devices stay saturated. Driving VTC directly left the pair's output device at 0.25 V of
+* V_DS and TB 21 mV below TR.
+xmsf VDD SERVO_OUT VTC VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmss VTC VBN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 10 uA
+
+* start-up clamp
+* With VTC low the replica's tail copy is off, RAIL and the tail stay off, and TB = TR = 0 satisfies the
+* servo, which the operating point found at ss_cold. IMSET then rises and lifts VTB, and this follower pulls
+* VTC up from it. In operation VTB sits within 0.1 V of VTC and the follower is off.
+xmcl VDD VTB VTC VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* gate line decoupling
+* TAIL's dip at every edge kicks the gate lines through the tail devices' Cgd. The servo's dominant
+* pole sits on its output node, and VTC, which drives only static devices, keeps a small capacitor.
 xcbg IMSET VSS cap_cmim w=81.6u l=81.6u
-xcbc VTC VSS cap_cmim w=81.6u l=81.6u
+xcbt VTB VSS cap_cmim w=81.6u l=81.6u
+xcbt1 VTB1 VSS cap_cmim w=57.7u l=57.7u
+xcso SERVO_OUT VSS cap_cmim w=81.6u l=81.6u
+xcbc VTC VSS cap_cmim w=25.8u l=25.8u
 
 * wire loads
-xcw1 TAIL VSS cparasitic c=60f
-xcw2 OUT_P VSS cparasitic c=40f
+xcw1 TAIL VSS cparasitic c=40f
+xcw6 TAIL1 VSS cparasitic c=40f
+xcw2 OUT_P VSS cparasitic c=50f
 xcw3 OUT_N VSS cparasitic c=40f
-xcw4 G_P VSS cparasitic c=30f
-xcw5 G_N VSS cparasitic c=30f
+xcw4 G_P VSS cparasitic c=40f
+xcw5 G_N VSS cparasitic c=40f
+xcw7 VTC VSS cparasitic c=20f
 .ends almond_output_stage

@@ -3,15 +3,17 @@
 
 * replica of the VCSEL-side output device at I_M/20
 * W_out/10 at I_M/20 puts it at that device's balanced current density.
-xmrep DREP RAIL TREP VSS sg13_hv_nmos w=23.1u l=0.45u ng=2 as=7.85p ad=4.39p ps=47.1u pd=23.55u
+xmrep DREP RAIL TREP VSS sg13_hv_nmos w=21u l=0.45u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u
 
 * replica cascode, its gate from the drain amplifier
 * Wide, so its V_GS stays near 1.1 V and the amplifier can still lift DREP to 1.45 V at 3.0 V.
 xmrepc VDD VCG DREP VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
 
-* tail copy, 1/20 of the output tail
-xmtcr TREP VTC TBR VSS sg13_hv_nmos w=40u l=0.45u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
-xmtr TBR IMSET VSS VSS sg13_hv_nmos w=160u l=0.5u ng=5 as=35.2p ad=35.2p ps=194.2u pd=194.2u
+* tail copy, 1/12 of one output segment's tail
+* 25 of a segment's 300 bottom fingers. Its cascode sits on the reference cascodes' gate at their density,
+* so TBR follows TR and the copy carries what the reference says a segment carries.
+xmtcr TREP VTC TBR VSS sg13_hv_nmos w=100u l=0.45u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
+xmtr TBR IMSET VSS VSS sg13_hv_nmos w=150u l=0.5u ng=25 as=29.4p ad=29.4p ps=165.8u pd=165.8u
 
 * threshold device, a regulated diode
 * M_REP's length at four times its area. Its gate comes from the diode amplifier, which holds DTH at DREP,
