@@ -4,6 +4,9 @@
 * IBIAS diode, the NMOS unit and gate line of every NMOS sink
 * 10u/1u at 50 uA. Every NMOS sink in the IP uses L = 1u and 10u of W per 50 uA.
 xmnb IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The link run at ss_hot, 8 mA stopped on a time step too small at IBIAS, which only gate capacitance held
+* against the kicks of every edge. Decoupled.
+xcib IBIAS VSS cap_cmim w=20u l=20u
 
 * PMOS unit
 xmnp VBP IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

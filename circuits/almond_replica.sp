@@ -1,8 +1,10 @@
 * Almond replica V_GS - V_TH generator
 .subckt almond_replica RAIL TREP VOVN DREP DTH VCG IMSET VTC VPTH VNTH VDD VSS
 
-* replica of the VCSEL-side output device at I_M/20
-* W_out/10 at I_M/20 puts it at that device's balanced current density.
+* replica of one segment's VCSEL-side device
+* A sixth of its width at a twelfth of its segment's tail puts it at that device's balanced current density
+* in every range. Its fingers are the output device's 10.5u, because the current density of the kit's
+* device depends on the finger width.
 xmrep DREP RAIL TREP VSS sg13_hv_nmos w=21u l=0.45u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u
 
 * replica cascode, its gate from the drain amplifier
