@@ -52,7 +52,7 @@ mismatch: $(COSIM_LIB)
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-CROSSING_BENCHES := rail_loop current_loop drain_loop diode_loop comparator startup trim link
+CROSSING_BENCHES := rail_loop current_loop drain_loop diode_loop tail_loop bias comparator startup trim link
 crossings: $(COSIM_LIB)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 

@@ -160,7 +160,7 @@ trim bench's best code):
 
 Tail out of compliance at ss_hot, 12 mA
 ---------------------------------------
-This one is open. With V_TREF at 0.69 V the tail sits at 0.46 V at full switch and 0.40 V at balance
+This was the one-width stage, closed by the segments and the tail servo below. With V_TREF at 0.69 V the tail sits at 0.46 V at full switch and 0.40 V at balance
 (full_switch deck, ss_hot, 3.0 V, 12 mA), while the 800 um cascode over the 3200 um bottom device holds
 its current within 1% only above about 0.6 V. The tail is 2.3% below 100 IMSET at full switch and 3.7%
 below at balance. The replica's tail copy sits at V_TREF and stays exact, so M_REP runs 3.4% above a
@@ -238,3 +238,44 @@ at the cold corners instead of 1.2 V and lost about 1% of its current, so it wen
 balance and full-switch points converge by dynamic gmin stepping at all four locked corners at 4 and 12 mA, in
 5 to 10 s for the two points, and the trim bench at tt, 4 mA takes 236 s. The bias bench moved by at most 0.3 points at
 the locked corners and the crossings, and the start-up times by under 0.02 us.
+
+One V_TREF for every range
+--------------------------
+With the output split into two segments and V_TREF fixed at 3/13 VDD (0.69 V at 3.0 V), the tail lost current
+at every crossing in range 0 and the 4 mA crossing was 46.8% at ss_hot (link bench, schematic). The on device's
+drain sits lower as I_M rises, while the tail wants V_TREF as high as that drain allows. Each range now takes its
+own tap of a 52-unit rhigh ladder (16, 14, 13 and 12 units from ground), selected by a pass tree on the RANGE
+bits, and the 4 mA crossing at ss_hot is 50.2%. A lower tap for range 3 (11 units) brings the dummy's DC share
+at ss_hot, 12 mA from 3.19% to 2.90%, but takes the crossing there from 47.8% to 46.6% (full_switch and link
+benches, ss_hot, 12 mA), so range 3 keeps 12 units.
+
+Reference mirror read at the wrong drain level
+----------------------------------------------
+At ss_hot, 3.0 V the tail sits at 0.40 to 0.45 V at balance, where the tail cascode leaves saturation and TB,
+the bottom device's drain, falls below TR, the reference's. The tail then ran 3.8% below 100 IMSET. Moving the
+tail cascode's own gate pushed it into triode and cost 0.7 points of crossing at 12 mA. A servo OTA now moves
+the reference cascodes' gate VTC until TR equals TB, so the reference bottom sees the tail bottom's V_DS. PMOS
+followers lift both nodes by about 1 V into its NMOS pair, and an NMOS follower drives VTC. The tail servo's
+loop bench gives 87 degrees of phase margin at every locked corner and both currents (tail_loop, schematic),
+and full_switch holds the tail within 0.3% of 100 IMSET.
+
+Servo start-up with VTC low
+---------------------------
+With the servo's tail on the IMSET line, a start with VTC low let IMSET rise without bound while the servo held
+VTC low. With VTC low the replica's tail copy is off as well, RAIL and the tail stay off, and TB = TR = 0
+satisfies the servo, which the operating point found at ss_cold. The servo now runs from IBIAS, and a 1u/1u
+follower from the tail cascode's gate VTB pulls VTC up once IMSET lifts VTB. In operation VTB sits within 0.1 V
+of VTC and the follower is off. The start-up bench watches VTC and settles within 2.4 us at tt, 12 mA.
+
+Link run stopped at IBIAS
+-------------------------
+The link run at ss_hot, 8 mA stopped at 3.64 us on a time step too small at IBIAS, the gate line of every NMOS
+sink, which only gate capacitance held against the kicks of each edge. A 20 by 20 um cap_cmim on IBIAS in
+almond_bias lets the same run finish, with the crossing at 49.0% and the off-side share at 2.36%.
+
+Off-side current lost to the averaging window
+---------------------------------------------
+In long holds the time step grows until only one time point lies in the 10 ns window where the link bench reads
+the off-side current, and ``meas avg`` then fails. The bench integrates the current over the window and divides
+by 10 ns.
+

@@ -22,6 +22,34 @@ forces RAIL - VOVN, the replica's overdrive, across R_SET and mirrors that curre
 pair sees a swing of sqrt2 V_OV (1 + t), with t from -15% at code 0 to +15% at code 31. After reset the calibration
 logic compares a half-size copy of PRE2's swing against the overdrive and decides the five trim bits MSB first.
 
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply; its current excludes I_M |
+| DVDD | supply | 1.08 to 1.32 V | logic supply and level shifters |
+| DIN_P, DIN_N | input | AC-coupled, 0.3 to 2 V differential | data, terminated 50 ohm to RAIL on chip |
+| OUT_P, OUT_N | output | open drain | VCSEL cathode and dummy, each through a 0.3 pF pad |
+| IMSET | input | 40 to 120 uA into the pin | sets I_M = 100 I_IMSET |
+| RANGE1, RANGE0 | input | DVDD logic, static | output range for I_M, see below |
+| IBIAS | input | 50 uA into the pin | bias reference |
+| TRIM[4:0], DONE, CMP_CLK | input | DVDD logic | from almond_cal |
+| CMP_OUT | output | DVDD logic | to almond_cal |
+
+The output stage has two segments. RANGE selects how many are active and which tap of VDD sets the tail's
+reference level V_TREF, so that the output devices keep their V_DS at every I_M.
+
+| I_M | RANGE1, RANGE0 | Active segments | V_TREF |
+|---|---|---|---|
+| 4 to 6.5 mA | 0, 0 | 1 | 16/52 VDD |
+| 6.5 to 8.5 mA | 0, 1 | 2 | 14/52 VDD |
+| 8.5 to 10.5 mA | 1, 0 | 2 | 13/52 VDD |
+| 10.5 to 12 mA | 1, 1 | 2 | 12/52 VDD |
+
+Reset of almond_cal must stay asserted until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and
+RANGE already applied, because the search judges its upper bits against the rail, the loops and the bias. A change
+of IMSET or RANGE needs a new calibration.
+
 ## Results
 
 All figures are from the schematic (no block is drawn yet) and from `signoff sim signoff/almond.toml link trim
