@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the faults below were fixed in it. This table follows each
-finding into the design as built, with the run that covers it and what that run has shown so far. Every figure is
-from the schematic. "tt run" means ``signoff sim signoff/almond.toml BENCH --corner tt --samples 0`` at 4 and
-12 mA. The corners and mismatch samples come from CI's ``signoff run``, whose figures are listed under "Corner
-run" below.
+The plan was reviewed before any design work, and the faults below were fixed in it. The first cut was then
+reviewed as built (R10 to R17), and the plan's third revision once more (R18 to R22). These tables follow each
+finding into the design as built, with the run that covers it and its result. Every figure here is from the
+schematic. "tt run" means ``signoff sim signoff/almond.toml BENCH --corner tt --samples 0`` at 4 and 12 mA, and
+"corner run" the same at ss_cold, ss_hot and ff_cold at 4, 8 and 12 mA (both made on the segmented stage before
+IBIAS was decoupled, see Design failures, "Link run stopped at IBIAS"). "Block run" means the loop, start-up,
+bias and start-up calibration benches at the four locked corners and both currents, after that change. The
+extracted figures come from CI's ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -22,30 +25,28 @@ run" below.
      - blocker
      - PMOS source followers lift TREP and V_TREF by about 1 V into an NMOS-pair five-transistor OTA (almond_rail)
      - rail_loop prints the smallest of the OTA devices' V_DS - V_DSsat (``ota_saturation_margin_mv``)
-     - tt run: 551 mV at 4 mA, 446 mV at 12 mA. Corner run: every OTA device saturated, least margin 26 mV at
-       ss_hot, 12 mA, where the pass device has 0.54 V. Phase margin 85 to 98 degrees
+     - Block run: least margin 255 mV (ss_hot, 4 mA), phase margin 86 to 90 degrees
    * - R2
      - M_TH's bias leaving through the replica's sink, so M_REP ran 25% low at 4 mA
      - blocker
      - M_TH's own sink at TREP, copied from a long-L diode fed by the same PMOS leg as M_TH (almond_bias, almond_replica)
-     - trim prints ``rep_current_error_pct``, M_REP's current against the output tail's current over 20 at balance
-     - tt run: 0.25% at 4 mA, 0.35% at 12 mA (limit 0.5%)
+     - trim prints ``rep_current_error_pct``, M_REP's current against a twelfth of one segment's tail at balance
+     - tt and corner runs: -0.53 to +0.72%
    * - R3
      - The tail dropping at the crossing instant and losing part of I_M
      - blocker
      - V_TREF set for the crossing instant (1.0 V design value), a wide-swing cascode tail whose bias tracks IMSET,
        and decoupled tail gate lines
      - link prints the tail's lowest voltage during the data (``tail_min_v``)
-     - tt run: 0.84 V at 4 mA, 0.72 V at 12 mA. ss_hot at 3.0 V and 12 mA is the binding case, see the corner run
+     - Superseded by R14 and R17: the tail now has a lower V_TREF per range and a servo on its reference. Corner
+       run: 0.40 V at ss_hot, 12 mA, with the crossing at 47.8%
    * - R4
      - Drain-induced vth shift between the dummy device at VDD and the VCSEL device, and the same in the replica
      - blocker
-     - Dummy-side cascode at the pair's density, with its gate 0.3 V below VDD. M_REP's drain via a cascode at a tenth
-       of that density, which gives M_REP the output devices' balanced V_DS. M_TH is still a plain diode: the cascoded
-       M_TH was not built
-     - link crossing at 4 mA, trim code at every corner
-     - tt run: crossing 45.9% at 4 mA, trim code error 0. At the corners M_TH's V_DS differs from the output devices'
-       by up to 0.5 V (Output device figures, trim budget), which the corner run shows as trim code errors
+     - Dummy-side cascode with its gate 0.3 V below VDD. M_REP's and M_TH's drains held at the sensed VCSEL-side
+       drain (R12)
+     - link crossing, trim code at every corner
+     - tt and corner runs: crossing 47.6 to 50.2%, trim code error 0 or +1 LSB
    * - R5
      - A swing replica whose tail drained 0.5 to 0.7 V above PRE2's, and a 7:5 ratio for sqrt2
      - blocker
@@ -67,141 +68,242 @@ run" below.
      - Comparator with a static pre-amplifier (design target 0.5 mV), M_TH at four times M_REP's area and M_REP's
        length, M_TH at a beta multiplier's density, half-LSB step while calibrating
      - comparator (20 samples), trim_code_mismatch (6 samples at 4 and 12 mA)
-     - Comparator sigma 0.560 mV (tt, 20 samples). trim_code_mismatch not met, see the corner run and signoff/pending.
-       The 30-sample make target is not written yet
+     - Comparator sigma 0.560 mV (tt, 20 samples). trim_code_mismatch not met, see Mismatch below and
+       signoff/pending. ``make mismatch`` runs 30 samples, see doc/mismatch.rst
    * - R8
      - At ss_cold, 4 mA, the off gate's 2% point lies 22 mV above vth, and the errors used 25 mV
      - major
      - Budget line, with R4 and R7
-     - link at ss_cold, 4 mA (``off_pct``). The run with the code forced 2 LSB low is not built yet
-     - tt run: 2.02% at 4 mA (the row is judged at ss_cold only), see the corner run
+     - link at ss_cold, 4 mA (``off_pct``), and link_code there with the code forced 2 LSB low (R21)
+     - Corner run: 0.96% at ss_cold, 4 mA. Forced code: 1.18% (R21)
    * - R9
      - The runs implied by the limits took 199 CPU minutes
      - major
      - link and trim start from the operating point with reset held, the startup bench owns the supply ramp,
        calibration runs with idle data, and the link transient lets PWL breakpoints set its step
-     - CPU time of each bench from one whole CI run
-     - See the corner run
+     - CPU time of each bench
+     - See CPU time below
 
-Corner run
-----------
+Review of the first cut as built
+--------------------------------
 
-These figures come from ``signoff run signoff/almond.toml`` as ``.ci/run`` runs it in a clean clone (schematic,
-4 and 12 mA at each corner, six mismatch samples at tt), first on the commit before the run times were logged.
-The final CI run gave the same figures.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Result
+   * - R10
+     - The DAC's half-LSB unit flowed while DONE was low, so every search ended one code low (19.3 ended on 18)
+     - blocker
+     - The half unit flows once DONE is high, so each trial tests c - 1/2 against the final swing (almond_vtoi)
+     - d_cosim smoke test with a behavioural comparator that adds the half step (targets 19.3, 19.7, 0.8, 31.9, 4.2
+       and code + 0.3 for every code), and trim's ``code_error_signed_lsb``
+     - pytest passes every target. Signed code error 0 or +1 LSB in the tt and corner runs
+   * - R11
+     - V_GS read at zero input, where PRE1's and PRE2's offsets move it by about 1.9 LSB sigma at 4 mA
+     - major
+     - The trim bench finds balance (equal drain currents) with its floating source, and reads V_GS - vth there
+       (almond.trim, with known-answer tests)
+     - trim prints ``gate_split_mv`` and ``balance_drive_mv`` at balance
+     - tt run: G_P - G_N at balance -7.8 mV (4 mA), -11.0 mV (12 mA). Six samples: -18.3 to -3.8 mV
+   * - R12
+     - M_REP's and M_TH's V_DS 0.2 to 0.9 V away from the VCSEL-side device's, up to 5 LSB at 4 mA
+     - blocker
+     - almond_sense filters OUT_P into SENSE and shifts it to the replica. A drain amplifier drives M_REP's cascode so
+       that DREP follows, and M_TH is a regulated diode whose amplifier holds DTH at DREP
+     - rows replica_drain and threshold_drain (25 mV), drain_loop and diode_loop phase margins, start-up
+     - tt and corner runs: M_REP 0.3 to 11.2 mV, M_TH 5.5 to 15.8 mV from the VCSEL-side V_DS. Block run: phase
+       margins 88 and 60 to 77 degrees
+   * - R13
+     - M_TH's beta multiplier tracked 1/(mu R^2), not the threshold point, and missed by 4 to 12 LSB at the corners
+     - blocker
+     - A specific-current reference of the hv PMOS, with substrate PNPs at ground setting its inversion level, less a
+       fixed share of IBIAS (almond_bias)
+     - bias bench (row mth_bias, 5%), trim_code at every corner
+     - Block run: -1.3 to +1.9% of the threshold-point current. trim_code met at every corner (0 or 1 LSB)
+   * - R14
+     - At 3.0 V and 12 mA 10% of I_M flowed in the dummy, and the eye was 70.5% at ss_hot
+     - blocker
+     - Two output segments of 126 um a side, selected by RANGE with a V_TREF tap per range (README, Ports)
+     - link's ``off_pct`` at every corner and both currents, row off_current_all (3%)
+     - Corner run: 2.76% at ss_hot, 12 mA, 1.34% at ss_cold, 12 mA. Eye height 95.2% or more everywhere
+   * - R15
+     - The 4 mA crossing was 45.9% at tt and 43.5% in one mismatch sample
+     - major
+     - One segment active at 4 mA halves the tail capacitance, and the layout keeps TAIL short
+     - crossing and crossing_mismatch, on the extracted core in CI
+     - Schematic: 47.6 to 50.2% in the tt and corner runs. Six samples: 45.6 to 52.8%, three of twelve below 47%
+   * - R16
+     - Calibration released at 90% of VDD judged its upper bits on a moving rail
+     - major
+     - Reset must stay asserted until 5 us after VDD reaches 90% (README, Ports)
+     - startup_cal: supply ramp, reset released at that limit, then re-armed on the settled circuit
+     - Block run: the same code both times at every corner and both currents
+   * - R17
+     - The tail carried 3% less than 100 IMSET at ss_hot
+     - minor
+     - A servo holds the reference bottom at the tail bottom's V_DS (almond_output_stage)
+     - full_switch prints the tail against 100 IMSET at full switch and at balance; tail_loop's phase margin
+     - full_switch at the four corners, 12 mA: within 0.31%. tail_loop: 87 degrees at every corner and both currents
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Result
+   * - R18
+     - With V_TREF near 1.0 V the on device could not be saturated at 3.0 V and 12 mA at any width
+     - blocker
+     - V_TREF from 16/52 VDD in range 0 down to 12/52 VDD in range 3, PRE2's pair and tail slave widened
+     - full_switch at ss_hot, 12 mA (row dummy_share_dc, 3%)
+     - 3.19% in the dummy, the on device at 0.39 V of V_DS against 0.53 V of V_DSsat. Missed, see signoff/pending
+   * - R19
+     - At ff_cold, 3.6 V, 4 mA a diode-connected M_TH sat 0.3 to 0.4 V below the output device's V_DS
+     - blocker
+     - M_TH as a regulated diode (R12)
+     - trim's balance point prints the three V_DS
+     - Corner run, ff_cold, 4 mA: 0.979 V output device, 0.984 V M_REP, 0.990 V M_TH
+   * - R20
+     - Near the saturation edge a 0.1 V drain error is 2.4 to 3 LSB at 12 mA
+     - major
+     - Drains held within 25 mV (R12)
+     - rows replica_drain and threshold_drain at every corner and both currents. The replica-alone run with the drain
+       stepped by 0.1 V was not made, since the drains now sit within 16 mV
+     - Corner run, ss_hot, 12 mA: 10.2 mV (M_REP) and 14.6 mV (M_TH)
+   * - R21
+     - The off-side share at 4 mA had no margin for a code 2 LSB low
+     - major
+     - One 126 um segment at 4 mA, about 32 um per mA
+     - link_code at ss_cold, 4 mA with code 18, two below the calibrated 20
+     - 1.06% on the dummy side, 1.18% on the VCSEL side (limit 2%)
+   * - R22
+     - A PTAT current matched at 27 C is 8% high at -40 C
+     - major
+     - A PTAT-like pair current less a fixed share of IBIAS (R13)
+     - bias bench at every corner, and at the crossings of the ranges
+     - Block run: within 1.9%. Crossings in doc/crossings.rst
+
+Second review of the plan
+-------------------------
+
+Two cases came from a second reading of the plan against the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 26 20 20
+
+   * - Case
+     - Failing case
+     - Fix as built
+     - Covered by
+     - Result
+   * - 1
+     - Reset released when VDD reaches 90% lets the search decide its upper bits on a rail and bias still settling,
+       and no bench released reset on a ramping supply
+     - The reset requirement with the ports (R16)
+     - startup_cal
+     - Block run: code shift 0 at every corner and both currents
+   * - 2
+     - A drain level referred to VDD put M_REP in triode at 3.0 V and out of M_TH's reach at 3.6 V
+     - Both drains follow the VCSEL-side drain through almond_sense, and M_TH is a regulated diode (R12, R19)
+     - replica_drain, threshold_drain, drain_loop, diode_loop
+     - Corner run: drains within 15.8 mV at 3.0 and 3.6 V
+
+Corners
+-------
+
+Schematic, tt run and corner run (the link at ss_hot, 8 mA from the rerun with IBIAS decoupled). Calibration takes
+32 cycles everywhere.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
-   * - Crossing, 4 / 12 mA (%)
-     - 45.9 / 50.3
-     - 46.9 / 54.6
-     - 48.0 / 53.5
-     - 46.0 / 49.4
+   * - Crossing, 4 / 8 / 12 mA (%)
+     - 49.4 / - / 47.6
+     - 49.7 / 49.3 / 48.9
+     - 50.2 / 49.0 / 47.8
+     - 49.1 / 48.7 / 49.2
    * - Eye height, 4 / 12 mA (%)
-     - 91.9 / 91.1
-     - 92.2 / 75.1
-     - 90.7 / 70.5
-     - 88.7 / 93.3
+     - 97.5 / 98.2
+     - 98.4 / 98.3
+     - 95.2 / 96.3
+     - 98.3 / 98.5
    * - Rise / fall at 12 mA (ps)
-     - 129 / 157
-     - 145 / 126
-     - 215 / 173
-     - 103 / 141
-   * - Trim code error, 4 / 12 mA (LSB)
-     - 0 / 0
-     - 4 / 2
-     - 8 / 3
-     - 12 / 6
-   * - Rail loop phase margin, 4 / 12 mA (deg)
-     - 86.3 / 87.7
-     - 89.4 / 92.1
-     - 88.5 / 97.7
-     - 84.6 / 85.8
-   * - Current loop phase margin, 4 / 12 mA (deg)
-     - 76.2 / 73.6
-     - 78.9 / 77.6
-     - 74.9 / 71.3
-     - 77.6 / 75.2
+     - 127 / 158
+     - 111 / 132
+     - 167 / 176
+     - 99 / 135
+   * - Off-side share, 4 / 8 / 12 mA (%)
+     - 1.37 / - / 1.25
+     - 0.96 / 1.19 / 1.34
+     - 2.07 / 2.36 / 2.76
+     - 0.76 / 0.82 / 0.75
+   * - Final code, 4 / 12 mA, and its error (LSB)
+     - 15 (0) / 18 (+1)
+     - 20 (+1) / 22 (+1)
+     - 19 (0) / 22 (+1)
+     - 11 (0) / 13 (+1)
    * - Start-up, 4 / 12 mA (us)
-     - 0.35 / 0.52
-     - 1.16 / 1.68
-     - 1.57 / 2.52
-     - 0.16 / 0.15
+     - 1.94 / 2.42
+     - 2.47 / 3.44
+     - 3.08 / 4.76
+     - 1.28 / 1.44
 
-Calibration takes 32 cycles everywhere. The off-side current at ss_cold, 4 mA is 1.27% of I_M (limit 2%), and the
-supply current at tt, 12 mA is 11.1 mA (limit 18 mA). Across the six mismatch samples the crossing spans 43.5 to
-47.5% at 4 mA and 47.5 to 51.9% at 12 mA, and the trim code error reaches 7 LSB at 4 mA and 5 LSB at 12 mA. Those
-rows, and the trim code at the corners, stay in signoff/pending.
+At 8 mA the trim code error is 0 or +1 LSB as well. The supply current at tt, 12 mA is 11.2 mA (limit 18 mA).
+The slowest start-up (ss_hot, 12 mA) is set by the tail servo's output, 4.76 us against the 5 us limit.
 
-The trim code errors at the corners follow from M_TH, as the trim budget in Output device figures predicts. M_TH is a plain diode, so
-its V_DS is its own V_GS and not the output devices' balanced V_DS, and its beta multiplier holds V_GS at vth only at
-the typical corner. Both move the overdrive that the comparator sees, and the search follows it.
+Mismatch
+--------
 
-For R9, each deck bench logs ngspice's analysis time (``rusage time``, single-threaded, so close to its CPU time)
-and the trim bench prints ``simulation_cpu_s``, the CPU time of its ngspice runs. The table reads them from the logs
-of one whole CI run (9 min 25 s on 8 cores, 72 CPU minutes in all, including the model loads that the analysis time
-leaves out). Two earlier whole runs took 8.5 to 8.8 minutes, and the last run, after the loop and start-up benches came to
-share their idle pins, gave link runs of 56 to 81 s with the same sign-off figures, so the times move by 10 to 20%
-with the machine's load.
+Six samples at tt (``signoff sim signoff/almond.toml trim link --corner tt --samples 6``) give crossings of 47.7 to
+52.8% at 4 mA and 45.6 to 50.1% at 12 mA, and trim code errors of -1 to +5 LSB, two of twelve above the 2 LSB row.
+In the worst sample (sample 2) the replica reads the overdrive 2.9% high, about 3 LSB, and the swing replica reads
+PRE2's swing 7 mV low, 1.5 LSB more. Doubling M_REP and its tail copy left that sample at 5 LSB (trim bench,
+4 mA, six samples), so the error is not in M_REP's area alone. The three attempts are listed with the row in
+signoff/pending, and ``make mismatch`` (doc/mismatch.rst) gives the spread over 30 samples.
 
-CPU time of each bench
-----------------------
+CPU time
+--------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Each (s)
-     - Together (s)
-   * - link
-     - 20
-     - 66 to 85
-     - 1487
-   * - trim
-     - 20
-     - 88 to 137
-     - 2105
-   * - comparator
-     - 20
-     - 12 to 17
-     - 292
-   * - startup
-     - 8
-     - 14 to 19
-     - 128
-   * - rail_loop
-     - 8
-     - 2 to 5
-     - 25
-   * - current_loop
-     - 8
-     - 3 to 6
-     - 33
-
-The trim bench is the longest, because its 65 DC operating points of the whole driver cost as much as its
-calibration transient.
+In the tt and corner runs a trim run took 198 to 353 s of ngspice CPU time (``simulation_cpu_s``) and a link run 98
+to 294 s of analysis time, both longest at ss_cold, on a machine shared with other runs.
 
 Changes against the plan
 ------------------------
 
-The first cut departs from the reviewed plan in these points. They change the architecture, so they need the same
-review before the corners are closed.
+The design departs from the plan's third revision in these points. The first four change the architecture and
+have not had a review of their own yet.
 
+* RANGE has two bits and selects one of four V_TREF taps, while two segments serve all four codes (segment 1 is on
+  for every code but 0). One tap for every range cost the 4 mA crossing at ss_hot (Design failures, "One V_TREF
+  for every range").
+* A servo OTA sets the reference cascodes' gate VTC so that the reference bottom sees the tail bottom's V_DS (R17),
+  with a start-up follower from VTB (Design failures, "Servo start-up with VTC low").
+* The replica is not segmented. M_REP runs at a twelfth of one segment's tail, and the IMSET gate line gives each
+  active segment the same current, so M_REP sits at the VCSEL-side device's density in every range.
+* almond_sense, a block of its own, filters OUT_P and shifts it down by a slave of PRE2's tail through rsil units,
+  and holds both replica drains at that level.
 * The comparator has a static pre-amplifier in front of the StrongARM latch, fed from the IBIAS gate line, so
   almond_comparator has an IBIAS port (Design failures, "Comparator decisions lost to its own kick").
-* almond_top has a DONE input from almond_cal. It switches off the half-LSB trial step in the DAC, which the plan
-  asked for without naming a pin.
-* The output tail's cascode gate comes from a wide-swing bias branch fed by a copy of IMSET, and both tail gate lines
-  are decoupled, in place of the resistor-biased reference (Design failures, "Tail current following the data").
-* M_REP's drain sits about 0.7 V_OV above the output drains, not at their level, so that M_REP has their V_DS.
-* The output pair is 231 um on the VCSEL side and 209 um on the dummy side.
+* almond_top has a DONE input from almond_cal, which switches the DAC's half-LSB unit on once the search is done.
+* The output devices are 126 um on the VCSEL side and 115.5 um on the dummy side in each segment.
 * The current loop's op-amp has an NMOS input pair driven directly by SET and VOVN, without input level shifters.
-  In the corner run the current_loop bench holds SET within 0.1 mV of VOVN at every corner and current.
-* M_TH is a plain diode, not the cascoded diode of the plan (R4 above).
+  The current_loop bench holds SET within 0.13 mV of VOVN at every corner and current (block run).
