@@ -52,6 +52,12 @@ so square law holds well at these densities.
 Choice of L_out and W_out
 -------------------------
 
+The width choice, the headroom table and the trim budget on this page were made for the first cut, a single pair
+of 231 and 209 um with V_TREF at 1.0 V and a plain-diode M_TH. The design as built has two segments of 126 and
+115.5 um a side, a V_TREF tap for each range and a regulated M_TH at the sensed drain level, and its figures are in
+the design review (Corners and Mismatch). The device figures above still hold.
+
+
 We use L_out = 0.45 um and W_out = 220 um (22 fingers of 10 um). The width follows from the off-side budget,
 which wants V_OV near 0.24 V at I_M/2 = 2 mA in ss at -40 C: 0.353 V x sqrt(100/220) = 0.238 V. The pair as built
 splits the 440 um as 231 um on the VCSEL side and 209 um on the dummy side, which keeps the balanced density and
