@@ -27,9 +27,4 @@ xmthp DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 * Takes M_TH's current back out of TREP, so M_REP carries the whole tail copy.
 xmths TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* wire loads
-xcw1 TREP VSS cparasitic c=20f
-xcw2 VOVN VSS cparasitic c=20f
-xcw3 DREP VSS cparasitic c=15f
-xcw4 DTH VSS cparasitic c=15f
 .ends almond_replica

@@ -310,6 +310,189 @@ def draw_preamp2(layout):
     return top
 
 
+# almond_replica sizes
+REP_FINGERS = 2
+REP_FINGER_W = 10.5
+TH_HALF_FINGERS = 4
+TH_FINGER_W = 11.0
+REP_L = 0.45
+CASCODE_FINGERS = 22
+CASCODE_FINGER_W = 10.0
+COPY_CASCODE_FINGERS = 25
+COPY_CASCODE_FINGER_W = 4.0
+COPY_FINGERS = 25
+COPY_FINGER_W = 6.0
+COPY_L = 0.5
+SINK_W = 10.0
+SINK_L = 4.0
+SOURCE_W = 10.0
+SOURCE_L = 2.0
+ROW_GAP = 0.4
+NTAP_W = 1.0
+
+NWELL = (31, 0)
+
+
+class Pmos(Mos):
+    """One pmosHV PCell with its Activ's lower left corner at (x, y)."""
+
+    def __init__(self, drawing, fingers, finger_w, length, x, y):
+        self.fingers, self.finger_w, self.length = fingers, finger_w, length
+        self.pitch = length + STRIP_PITCH_EXTRA
+        self.width = fingers * self.pitch + 0.3
+        self.x1, self.y1 = x, y
+        self.x2, self.y2 = x + self.width, y + finger_w
+        self.mirror = False
+        drawing.pcell("pmosHV", {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
+
+
+def zone_strap(drawing, xs, y1, y2, x1, x2):
+    """Metal2 strap from x1 to x2 over the strips at xs, with vias between y1 and y2."""
+    for x in xs:
+        drawing.box(METAL1, x - 0.145, y1 + 0.05, x + 0.145, y2 - 0.05)
+        drawing.vias(x - 0.095, y1 + 0.1, x + 0.095, y2 - 0.1)
+    return drawing.box(METAL2, x1, y1, x2, y2)
+
+
+def top_gate_bar(drawing, mos):
+    """gate_bar above the device instead of under it"""
+    first, last = mos.finger_x(0), mos.finger_x(mos.fingers - 1)
+    left, right = min(first, last) - mos.length / 2, max(first, last) + mos.length / 2
+    drawing.box(GATPOLY, left, mos.y2 + 0.18, right, mos.y2 + 0.9)
+    for k in range(mos.fingers):
+        x = mos.finger_x(k)
+        drawing.box(CONT, x - CONT_SIZE / 2, mos.y2 + 0.31, x + CONT_SIZE / 2, mos.y2 + 0.47)
+    drawing.box(THICK_OX, mos.x1 - 0.27, mos.y1 - 0.52, mos.x2 + 0.27, mos.y2 + 1.2)
+    return drawing.box(METAL1, left, mos.y2 + 0.26, right, mos.y2 + 0.85)
+
+
+def draw_replica(layout):
+    top = layout.create_cell("almond_replica")
+    drawing = Drawing(layout, top)
+
+    # tail copy, its bottom half over the bottom tap and its cascode above it, centred on x = 0
+    copy_width = COPY_FINGERS * (COPY_L + STRIP_PITCH_EXTRA) + 0.3
+    copy = Mos(drawing, COPY_FINGERS, COPY_FINGER_W, COPY_L, -copy_width / 2, 2.7)
+    copy_cascode_width = COPY_CASCODE_FINGERS * (REP_L + STRIP_PITCH_EXTRA) + 0.3
+    copy_cascode = Mos(drawing, COPY_CASCODE_FINGERS, COPY_CASCODE_FINGER_W, REP_L, -copy_cascode_width / 2,
+                       copy.y2 + 1.3)
+    ground, tbr_bottom = mos_straps(drawing, copy, 0)
+    tbr_top, trep_copy = mos_straps(drawing, copy_cascode, 0)
+    drawing.box(METAL2, copy_cascode.x1, tbr_bottom.bottom, copy_cascode.x2, tbr_top.top)
+    drawing.port(METAL1, "IMSET", gate_bar(drawing, copy))
+    drawing.port(METAL1, "VTC", gate_bar(drawing, copy_cascode))
+
+    # M_TH's sink beside the tail copy, its drain on the copy's TREP strap
+    sink = Mos(drawing, 1, SINK_W, SINK_L, copy.x2 + 0.85, copy_cascode.y2 - SINK_W)
+    drawing.box(METAL2, trep_copy.left, trep_copy.bottom, sink.strip_x(0) + 0.4, trep_copy.top)
+    zone_strap(drawing, [sink.strip_x(0)], trep_copy.bottom, trep_copy.top, sink.strip_x(0) - 0.4,
+               sink.strip_x(0) + 0.4)
+    drawing.port(METAL1, "VNTH", gate_bar(drawing, sink))
+
+    # Matched row: dummy, M_TH half, M_REP, M_TH half, dummy. The two halves of M_TH put its centroid on
+    # M_REP's axis. M_TH's 11u fingers and the dummies share their end strips; M_REP's 10.5u fingers sit
+    # ROW_GAP apart, since the two PCells space their contacts differently and would overlap them.
+    row_y = copy_cascode.y2 + 1.6
+    pitch = REP_L + STRIP_PITCH_EXTRA
+    th_width = TH_HALF_FINGERS * pitch + 0.3
+    rep_width = REP_FINGERS * pitch + 0.3
+    dummy_width = pitch + 0.3
+    row_width = 2 * (dummy_width - 0.3 + th_width + ROW_GAP) + rep_width
+    x = -row_width / 2
+    left_dummy = Mos(drawing, 1, TH_FINGER_W, REP_L, x, row_y)
+    left_th = Mos(drawing, TH_HALF_FINGERS, TH_FINGER_W, REP_L, left_dummy.x2 - 0.3, row_y)
+    rep = Mos(drawing, REP_FINGERS, REP_FINGER_W, REP_L, left_th.x2 + ROW_GAP,
+              row_y + (TH_FINGER_W - REP_FINGER_W) / 2)
+    right_th = Mos(drawing, TH_HALF_FINGERS, TH_FINGER_W, REP_L, rep.x2 + ROW_GAP, row_y)
+    right_dummy = Mos(drawing, 1, TH_FINGER_W, REP_L, right_th.x2 - 0.3, row_y)
+    halves = (left_th, right_th)
+
+    # row straps: sources (TREP) low, M_TH's drains (DTH) in the middle, M_REP's drain (DREP) high
+    row_top = row_y + TH_FINGER_W
+    trep_strips = [left_dummy.strip_x(0), right_dummy.strip_x(1), rep.strip_x(0), rep.strip_x(2)]
+    dth_strips = []
+    for half in halves:
+        trep_strips += [half.strip_x(k) for k in range(0, TH_HALF_FINGERS + 1, 2)]
+        dth_strips += [half.strip_x(k) for k in range(1, TH_HALF_FINGERS, 2)]
+    trep = zone_strap(drawing, trep_strips, row_y + 0.4, row_y + 3.4, left_dummy.x1, right_dummy.x2)
+    dth = zone_strap(drawing, dth_strips, row_y + 3.8, row_y + 6.8, left_dummy.x1, right_dummy.x2)
+    drep = zone_strap(drawing, [rep.strip_x(1)], row_y + 7.2, rep.y2 - 0.15, rep.strip_x(1) - 0.5,
+                      rep.strip_x(1) + 0.5)
+    drawing.port(METAL2, "TREP", trep)
+    drawing.port(METAL2, "DTH", dth)
+    drawing.port(METAL2, "DREP", drep)
+
+    # TREP risers to the tail copy
+    for x in (-4.0, 0.0, 4.0):
+        drawing.box(METAL2, x - 0.5, trep_copy.bottom, x + 0.5, trep.top)
+
+    # gates: M_TH's halves on one VOVN bar under the row, M_REP's RAIL bar above it
+    bars = [gate_bar(drawing, half) for half in halves]
+    vovn = drawing.box(METAL1, bars[0].left, bars[0].bottom, bars[1].right, bars[0].top)
+    drawing.port(METAL1, "VOVN", vovn)
+    drawing.port(METAL1, "RAIL", top_gate_bar(drawing, rep))
+
+    # The dummies' gates and outer strips are tied to TREP, so they are fully shorted devices.
+    for dummy, outer in ((left_dummy, 0), (right_dummy, 1)):
+        finger, strip = dummy.finger_x(0), dummy.strip_x(outer)
+        drawing.box(GATPOLY, finger - REP_L / 2, row_y - 0.9, finger + REP_L / 2, row_y - 0.18)
+        drawing.box(CONT, finger - CONT_SIZE / 2, row_y - 0.47, finger + CONT_SIZE / 2, row_y - 0.31)
+        drawing.box(METAL1, min(strip - 0.145, finger - 0.13), row_y - 0.85, max(strip + 0.145, finger + 0.13),
+                    row_y - 0.26)
+        drawing.box(METAL1, strip - 0.145, row_y - 0.85, strip + 0.145, row_y + 0.5)
+
+    # M_REP's cascode above the row, its source strap on DREP
+    cascode_width = CASCODE_FINGERS * pitch + 0.3
+    cascode = Mos(drawing, CASCODE_FINGERS, CASCODE_FINGER_W, REP_L, -cascode_width / 2, row_top + 2.2)
+    drep_cascode, vdd = mos_straps(drawing, cascode, 0)
+    drawing.box(METAL2, drep.left, drep.bottom, drep.right, drep_cascode.top)
+    drawing.port(METAL1, "VCG", gate_bar(drawing, cascode))
+
+    # M_TH's PMOS source right of the row, in an n-well with its tie
+    source = Pmos(drawing, 1, SOURCE_W, SOURCE_L, right_dummy.x2 + 1.37, row_y + (TH_FINGER_W - SOURCE_W) / 2)
+    drawing.port(METAL1, "VPTH", gate_bar(drawing, source))
+    tie_x = source.x2 + 1.12
+    drawing.pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{SOURCE_W:g}u"}, tie_x, source.y1)
+    drawing.box(NWELL, source.x1 - 0.62, sink.y2 + 0.8, tie_x + NTAP_W + 0.3, source.y2 + 1.0)
+    drawing.box(METAL2, dth.left, dth.bottom, source.strip_x(0) + 0.4, dth.top)
+    zone_strap(drawing, [source.strip_x(0)], dth.bottom, dth.top, source.strip_x(0) - 0.4, source.strip_x(0) + 0.4)
+
+    # VDD: the cascode's drain strap, down over the PMOS source and the n-well tie
+    vdd_left = cascode.x2 + 0.7
+    tie_right = tie_x + NTAP_W - 0.1
+    drawing.box(METAL2, vdd.left, vdd.bottom, tie_right, vdd.top)
+    drawing.box(METAL2, vdd_left, source.y1 + 0.5, tie_right, vdd.top)
+    drawing.box(METAL2, source.strip_x(1) - 0.4, source.y1 + 0.5, tie_right, source.y2 - 0.5)
+    zone_strap(drawing, [source.strip_x(1)], source.y1 + 0.5, source.y2 - 0.5, source.strip_x(1) - 0.4,
+               source.strip_x(1) + 0.4)
+    drawing.box(METAL1, tie_x + 0.16, source.y1 + 0.17, tie_x + NTAP_W - 0.16, source.y2 - 0.17)
+    drawing.vias(tie_x + 0.2, source.y1 + 0.5, tie_x + NTAP_W - 0.2, source.y2 - 0.5)
+    drawing.port(METAL2, "VDD", vdd)
+
+    # thick oxide over every NMOS and the PMOS, in three boxes that merge
+    drawing.box(THICK_OX, copy.x1 - 0.27, copy.y1 - 1.2, sink.x2 + 0.27, sink.y2 + 0.52)
+    drawing.box(THICK_OX, copy.x1 - 0.27, sink.y2, tie_x - 0.3, rep.y2 + 1.2)
+    drawing.box(THICK_OX, cascode.x1 - 0.27, rep.y2 + 1.2, cascode.x2 + 0.27, cascode.y2 + 0.52)
+
+    # substrate ties: a ring of ptap1 strips, joined in Metal1
+    ring_left, ring_right = copy.x1 - 1.3, sink.x2 + 1.3
+    bottom_tap = (copy.y1 - 2.7, copy.y1 - 1.7)
+    top_tap = (cascode.y2 + 1.0, cascode.y2 + 2.0)
+    bottom = ptap(drawing, ring_left, bottom_tap[0], ring_right, bottom_tap[1])
+    ptap(drawing, ring_left, top_tap[0], ring_right, top_tap[1])
+    for x in (ring_left, ring_right - 0.6):
+        ptap(drawing, x, bottom_tap[1] + 0.4, x + 0.6, top_tap[0] - 0.4)
+        drawing.box(METAL1, x + 0.16, bottom_tap[0] + 0.17, x + 0.44, top_tap[1] - 0.17)
+    drawing.port(METAL1, "VSS", bottom)
+
+    # tail copy's and sink's sources to VSS
+    drawing.box(METAL2, copy.x1, bottom_tap[0] + 0.1, copy.x2, ground.top)
+    drawing.vias(copy.x1 + 0.2, bottom_tap[0] + 0.3, copy.x2 - 0.2, bottom_tap[1] - 0.3)
+    sink_source = sink.strip_x(1)
+    drawing.box(METAL1, sink_source - 0.145, sink.y1 + 1.0, ring_right - 0.16, sink.y1 + 2.0)
+    return top
+
+
 def load_pcells():
     pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
@@ -330,7 +513,7 @@ def save_png(layout, cell, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path, help="folder for the GDS files")
-    parser.add_argument("--png", type=Path, help="also write a picture of almond_preamp2")
+    parser.add_argument("--png", type=Path, help="also write a picture of every cell, CELL.png, to this folder")
     args = parser.parse_args()
 
     # The PCell library writes its preprocessed modules under fixed names in the temporary folder, where
@@ -339,16 +522,16 @@ def main():
     tempfile.tempdir = tempfile.mkdtemp(prefix="pcells.", dir=args.out)
     load_pcells()
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_preamp2(layout)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
-    layout.write(str(args.out / f"{cell.name}.gds"), options)
-    if args.png:
-        save_png(layout, cell, args.png)
+    for draw in (draw_preamp2, draw_replica):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(str(args.out / f"{cell.name}.gds"), options)
+        if args.png:
+            save_png(layout, cell, args.png / f"{cell.name}.png")
     os.rmdir(tempfile.tempdir)
-
 
 if __name__ == "__main__":
     main()
