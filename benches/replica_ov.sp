@@ -18,11 +18,10 @@ bnth vdd vnth i = 0.1u * (temper + 273.15 - 45)
 xnth vnth vnth 0 0 sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Two high-gain loops hold DREP and DTH at vds above TREP, one on the cascode's gate, one on M_TH's gate.
-* Both are clamped to the supply, since an unclamped loop let the operating point settle at -40 C with
-* M_REP off and VOVN at -2e7 V.
-bvcg vcg 0 v = max(0, min({vdd}, 2.2 + 1e4 * (v(trep) + {vds} - v(drep))))
-bvovn vovn 0 v = max(0, min({vdd}, 1.0 + 1e4 * (v(dth) - v(trep) - {vds})))
-.nodeset v(trep)=0.7 v(drep)=1.5 v(dth)=1.5 v(vovn)=1.3 v(vcg)=2.6
+* Their outputs swing smoothly between the supplies. Unbounded, the loops let the operating point settle at
+* -40 C with M_REP off and VOVN at -2e7 V, and a hard clamp left the schematic without an operating point there.
+bvcg vcg 0 v = {vdd} / 2 * (1 + tanh(1e3 * (v(trep) + {vds} - v(drep))))
+bvovn vovn 0 v = {vdd} / 2 * (1 + tanh(1e3 * (v(dth) - v(trep) - {vds})))
 
 xdut rail trep vovn drep dth vcg imset vtc vpth vnth vdd 0 almond_replica
 

@@ -71,6 +71,13 @@ erefg refg 0 xdut.g_p 0 1
 erefs refs 0 xdut.xout.tail 0 1
 xref refd refg refs 0 sg13_hv_nmos w=126u l=0.45u ng=12 mm_ok=0 as=27.09p ad=23.94p ps=152.16u pd=130.56u
 
+* M_REP's current from a copy at its node voltages, since the drawn replica has no device to probe. Under
+* mismatch the figure also carries M_REP's own offset.
+erepd repd 0 xdut.drep 0 1
+erepg repg 0 xdut.rail 0 1
+ereps reps 0 xdut.trep 0 1
+xrepref repd repg reps 0 sg13_hv_nmos w=21u l=0.45u ng=2 mm_ok=0 as=7.14p ad=3.99p ps=43.36u pd=21.76u
+
 * The sense filter holds the VCSEL-side drain's balanced level through a symbol, so the sweep holds it too.
 vhold xdut.xsense.sense 0 dc {sense}
 
@@ -90,7 +97,7 @@ let gate_split = v(xdut.g_p) - v(xdut.g_n)
 let vds_out = v(outp) - v(xdut.xout.tail)
 let vds_rep = v(xdut.drep) - v(xdut.trep)
 let vds_th = v(xdut.dth) - v(xdut.trep)
-let rep = @n.xdut.xrep.xmrep.nsg13_hv_nmos[ids]
+let rep = @n.xrepref.nsg13_hv_nmos[ids]
 let replica = v(xdut.rail) - v(xdut.vovn)
 let segments = v(segments)
 echo "balance segments=$&segments replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"

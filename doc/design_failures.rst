@@ -238,3 +238,19 @@ at the cold corners instead of 1.2 V and lost about 1% of its current, so it wen
 balance and full-switch points converge by dynamic gmin stepping at all four locked corners at 4 and 12 mA, in
 5 to 10 s for the two points, and the trim bench at tt, 4 mA takes 236 s. The bias bench moved by at most 0.3 points at
 the locked corners and the crossings, and the start-up times by under 0.02 us.
+
+Metal1 notches at the replica's dummies
+---------------------------------------
+The first DRC run of the drawn almond_replica gave four M1.b errors (Metal1 space or notch under 0.18 um) at the
+lower end of the matched row. The Metal1 that ties each dummy's outer strip to its gate stopped 0.05 um below the
+TREP strap's Metal1 on the same strip, which left a notch beside the PCell's narrower strip. The tie now overlaps
+the strap's Metal1, and the row is clean.
+
+Replica bench without an operating point at ss_cold
+---------------------------------------------------
+The first replica_ov deck held DREP and DTH with two unbounded B-source loops of gain 1e4. At ss_cold the
+operating point settled with M_REP off, TREP at 0 V and VOVN at -2e7 V. Clamping the loops to the supplies gave
+the extracted cell an operating point but left the schematic with none at ss_cold, since the hard limits stop
+Newton's iterations at the rails. Each loop now swings smoothly between the supplies through a tanh, with a gain of
+1e3 inside it (1500 to 1800 V/V at mid-supply), and both netlists converge at the four locked corners and at the fast-hot-low
+crossing. DREP then sits 0.4 to 0.8 mV below its target, which the reference device sees too.

@@ -3,7 +3,8 @@ Layout
 
 The drawn blocks come from one KLayout script, ``layout/almond_layout.py``, which places IHP's SG13G2 PCells
 (library SG13_dev) and wires them with straight Metal1 and Metal2 on a fixed plan for each cell. ``make`` runs it
-with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. So far it draws ``almond_preamp2``.
+with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. It draws ``almond_preamp2`` and ``almond_replica``,
+and ``make layout-figure`` writes a picture of each to ``doc``.
 
 .. image:: almond_preamp2.png
    :alt: almond_preamp2 as drawn, resistor row on top, pair and replica below it, tail slaves at the bottom
@@ -112,3 +113,111 @@ At ff_cold, 4 mA the crossing went from 46.1% to 45.7%. We looked for the cause 
 the ff_cold deck by hand with groups of PRE2's extracted capacitances removed. Taking out TAIL's, the gate lines' or the
 inputs' each lowered the crossing by another 0.1 to 0.3 points, so no single group of wiring accounts for it, and
 it is of the size that small changes in PRE2 give this eye.
+
+almond_replica
+--------------
+
+.. image:: almond_replica.png
+   :alt: almond_replica as drawn, tail copy and sink at the bottom, matched row in the middle, cascode on top
+
+The cell is 30.5 um wide and 40.9 um high (1245.8 um\ :sup:`2`). From the bottom up it holds the tail copy with M_TH's
+sink to its right, the matched row of M_REP and M_TH with M_TH's PMOS source beside it, and M_REP's cascode, all
+inside one ring of ptap1 strips. The ring is the cell's only ground and keeps every NMOS within 13.1 um of a tie.
+
+Matched row
+~~~~~~~~~~~
+
+RAIL - VOVN is M_REP's V_GS less M_TH's, so any difference in vth between the two devices goes straight into the
+measured overdrive. We split M_TH into two halves of four fingers and placed them either side of M_REP, which puts
+both centroids on the row's axis, and a linear gradient along the row moves both devices alike.
+
+========== ======= ============ ====================================================
+Position   Fingers Finger width Device
+========== ======= ============ ====================================================
+Left end   1       11 um        dummy, gate and both strips on TREP
+           4       11 um        M_TH, left half
+Centre     2       10.5 um      M_REP
+           4       11 um        M_TH, right half
+Right end  1       11 um        dummy, gate and both strips on TREP
+========== ======= ============ ====================================================
+
+Only M_TH's fingers reach the row ends, so both dummies have M_TH's width. They share their inner strip with the
+neighbouring half, so the outer fingers of M_TH see the same poly pitch as the inner ones. M_REP is a separate PCell
+0.4 um from each half, because the PCells space their contacts by 0.34 um on a 10.5 um finger and 0.345 um on an
+11 um finger, and a shared strip would overlap the two sets of contacts. The two halves are mirror images about
+M_REP, so this gap does not move M_TH's centroid.
+
+Three Metal2 straps run along the row. The lowest gathers every source strip and the dummies on TREP, the middle one
+M_TH's drains (DTH), and the top one M_REP's drain (DREP), over M_REP only. Three short risers take TREP down to the
+drain strap of the tail copy's cascode, which continues right to the sink's drain, so TREP is the row's source strap,
+the risers and one strap. M_TH's two gate bars lie under the row and are joined in Metal1 under M_REP as VOVN, and
+M_REP's gate bar lies above the row as RAIL.
+
+Other devices
+~~~~~~~~~~~~~
+
+The tail copy is drawn as in almond_preamp2's tail slave. Its bottom device sits on the bottom ptap1 strip with its
+source strap taken down to it, and a Metal2 sheet joins its drain strap to the cascode's source strap (TBR). M_TH's
+sink (10u/4u) stands to the right of the tail copy. The cascode of M_REP sits above the row, its source strap fed by a
+riser from DREP and its drain strap carrying VDD to the right edge and down to the PMOS source (10u/2u) and its ntap1,
+which share one n-well to the right of the row. The PMOS's drain is the end of the DTH strap.
+
+The schematic lost its four wire loads. Its devices are unchanged: LVS merges the two halves of M_TH into the
+schematic's 8-finger device and drops the two shorted dummies.
+
+Ports
+~~~~~
+
+====== ====== ==============================================
+Port   Layer  Where
+====== ====== ==============================================
+RAIL   Metal1 gate bar above M_REP
+VOVN   Metal1 gate bar under the row
+TREP   Metal2 lowest strap of the row
+DTH    Metal2 middle strap of the row
+DREP   Metal2 top strap of the row, over M_REP
+VCG    Metal1 gate bar of the cascode
+IMSET  Metal1 gate bar of the tail copy's bottom device
+VTC    Metal1 gate bar of the tail copy's cascode
+VPTH   Metal1 gate bar of the PMOS source
+VNTH   Metal1 gate bar of the sink
+VDD    Metal2 drain strap of the cascode
+VSS    Metal1 bottom ptap1 strip
+====== ====== ==============================================
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/almond_replica.toml`` runs DRC, LVS, the extraction and one row on the extracted cell. The
+row's bench, ``benches/replica_ov.sp``, holds RAIL at 1.8 V and VTC at 1.5 V, feeds IMSET with 40 uA through a
+reference unit of the output stage (so the tail copy carries 333 uA), and biases M_TH at its threshold point,
+0.1 uA/K x (T - 45 K), through a PMOS and an NMOS diode of the bias block's sizes. Two high-gain loops hold DREP
+and DTH 0.8 V above TREP. The bench compares RAIL - VOVN with V_GS - vth of a 21u/0.45u reference device without
+mismatch at M_REP's node voltages. The figures below are from that run.
+
+======================== =====================================================================
+Check                    Result
+======================== =====================================================================
+DRC                      no violation (antenna and density rules not run)
+LVS                      7 devices and 12 ports match
+Area                     1245.8 um\ :sup:`2`
+Wiring capacitance       148.0 fF over all nets
+Replica error            -0.30% (tt), -0.96% (ss_cold), -0.21% (ss_hot), -0.96% (ff_cold), limit +-1.5%
+======================== =====================================================================
+
+The script takes about 0.7 s for both cells, DRC 6 to 8 s, LVS and extraction under 1 s each, and the four corners of
+the row 4 s. The schematic gives the same errors within 0.01 points.
+
+The extracted wiring of the replica's sensitive nodes, with the schematic's former wire loads:
+
+====== ========= ========== ====================================================
+Net    Extracted Schematic  Largest parts
+====== ========= ========== ====================================================
+TREP   30.6 fF   20 fF      10.1 fF to TBR, 8.3 fF to DTH, 3.4 fF to VSS
+DREP   29.8 fF   15 fF      19.3 fF to VDD, 6.3 fF to VCG
+DTH    12.3 fF   15 fF      8.3 fF to TREP, 2.1 fF to VOVN
+VOVN   10.4 fF   20 fF      4.8 fF to VSS, 2.9 fF to TREP, 2.1 fF to DTH
+====== ========= ========== ====================================================
+
+Most of DREP's is the cascode's alternating source and drain strips, and most of TREP's to TBR is the same inside the
+tail copy's cascode.

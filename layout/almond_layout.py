@@ -331,6 +331,7 @@ ROW_GAP = 0.4
 NTAP_W = 1.0
 
 NWELL = (31, 0)
+REPLICA_FIGURE_SIZE = (900, 1200)
 
 
 class Pmos(Mos):
@@ -499,7 +500,7 @@ def load_pcells():
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
-def save_png(layout, cell, path):
+def save_png(layout, cell, path, size=(1600, 600)):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")))
@@ -507,7 +508,7 @@ def save_png(layout, cell, path):
     view.active_cellview().cell = cell
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 1600, 600)
+    view.save_image(str(path), *size)
 
 
 def main():
@@ -530,7 +531,8 @@ def main():
         cell = draw(layout)
         layout.write(str(args.out / f"{cell.name}.gds"), options)
         if args.png:
-            save_png(layout, cell, args.png / f"{cell.name}.png")
+            size = REPLICA_FIGURE_SIZE if cell.name == "almond_replica" else (1600, 600)
+            save_png(layout, cell, args.png / f"{cell.name}.png", size)
     os.rmdir(tempfile.tempdir)
 
 if __name__ == "__main__":
