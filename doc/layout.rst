@@ -144,8 +144,8 @@ Right end  1       11 um        dummy, gate and both strips on TREP
 Only M_TH's fingers reach the row ends, so both dummies have M_TH's width. They share their inner strip with the
 neighbouring half, so the outer fingers of M_TH see the same poly pitch as the inner ones. M_REP is a separate PCell
 0.4 um from each half, because the PCells space their contacts by 0.34 um on a 10.5 um finger and 0.345 um on an
-11 um finger, and a shared strip would overlap the two sets of contacts. The two halves are mirror images about
-M_REP, so this gap does not move M_TH's centroid.
+11 um finger, and a shared strip would overlap the two sets of contacts. The row is symmetric about M_REP's middle
+strip, so the gaps do not move M_TH's centroid.
 
 Three Metal2 straps run along the row. The lowest gathers every source strip and the dummies on TREP, the middle one
 M_TH's drains (DTH), and the top one M_REP's drain (DREP), over M_REP only. Three short risers take TREP down to the
@@ -221,3 +221,29 @@ VOVN   10.4 fF   20 fF      4.8 fF to VSS, 2.9 fF to TREP, 2.1 fF to DTH
 
 Most of DREP's is the cascode's alternating source and drain strips, and most of TREP's to TBR is the same inside the
 tail copy's cascode.
+
+In the whole driver
+~~~~~~~~~~~~~~~~~~~
+
+``signoff/almond.toml`` gives almond_replica its layout, so every bench of the main configuration simulates the
+extracted cell. The trim bench, from ``signoff sim signoff/almond.toml trim --corner C --samples 0 --at imod=...``
+with and without ``--schematic``, gives the same figures on both netlists (schematic / extracted, where the
+extracted runs also have almond_preamp2 extracted):
+
+================ ============== ================== ================= ========= ==========
+Run              Replica error  M_REP's V_DS error M_TH's V_DS error Best code Final code
+================ ============== ================== ================= ========= ==========
+tt, 4 mA         -0.109% both   4.2 / 4.2 mV       10.0 / 10.0 mV    15 / 15   15 / 15
+tt, 12 mA        +0.641% both   10.6 / 10.6 mV     15.1 / 15.1 mV    17 / 17   18 / 18
+ss_hot, 4 mA     +0.043% both   3.8 / 3.7 mV       9.3 / 9.3 mV      19 / 19   19 / 19
+================ ============== ================== ================= ========= ==========
+
+The extracted cell has no M_REP instance to probe, so the bench reads M_REP's current from a copy without mismatch
+at M_REP's node voltages. On the schematic at tt, 4 mA the copy and the old probe of M_REP agree to 0.1 nA
+(334.144 uA), and rep_current_error_pct is 0.295%.
+
+The extracted netlist has one device for every finger (85 against the schematic's 7), which doubles the time of the
+trim bench's 32-code sweep. At tt, 4 mA the whole bench took 401 s of CPU time with both cells extracted, 211 s with
+only almond_preamp2 extracted, and 125 s on the schematic. Rerun by hand, the sweep took 329 s as extracted, 324 s
+without the two dummies, and 151 s with the fingers merged back into the schematic's devices and Magic's
+capacitors kept. The 12 mA and ss_hot runs took 302 and 299 s as extracted, against 124 and 111 s on the schematic.

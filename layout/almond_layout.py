@@ -312,7 +312,7 @@ def draw_preamp2(layout):
 
 # almond_replica sizes
 REP_FINGERS = 2
-REP_FINGER_W = 10.5
+REP_FINGER_W = 10.5     # the output device's finger, since the kit's current density depends on it
 TH_HALF_FINGERS = 4
 TH_FINGER_W = 11.0
 REP_L = 0.45
@@ -356,7 +356,7 @@ def zone_strap(drawing, xs, y1, y2, x1, x2):
 
 
 def top_gate_bar(drawing, mos):
-    """gate_bar above the device instead of under it"""
+    """Like gate_bar, but above the device."""
     first, last = mos.finger_x(0), mos.finger_x(mos.fingers - 1)
     left, right = min(first, last) - mos.length / 2, max(first, last) + mos.length / 2
     drawing.box(GATPOLY, left, mos.y2 + 0.18, right, mos.y2 + 0.9)
