@@ -120,9 +120,9 @@ almond_replica
 .. image:: almond_replica.png
    :alt: almond_replica as drawn, tail copy and sink at the bottom, matched row in the middle, cascode on top
 
-The cell is 30.5 um wide and 40.9 um high (1245.8 um\ :sup:`2`). From the bottom up it holds the tail copy with M_TH's
-sink to its right, the matched row of M_REP and M_TH with M_TH's PMOS source beside it, and M_REP's cascode, all
-inside one ring of ptap1 strips. The ring is the cell's only ground and keeps every NMOS within 13.1 um of a tie.
+The cell is 25.7 um wide and 40.9 um high (1050.5 um\ :sup:`2`). From the bottom up it holds the tail copy, the
+matched row of M_REP and M_TH with M_TH's sink to its left and M_TH's PMOS source to its right, and M_REP's cascode,
+all inside one ring of ptap1 strips. The ring is the cell's only ground and keeps every NMOS within 12.2 um of a tie.
 
 Matched row
 ~~~~~~~~~~~
@@ -148,9 +148,9 @@ neighbouring half, so the outer fingers of M_TH see the same poly pitch as the i
 strip, so the gaps do not move M_TH's centroid.
 
 Three Metal2 straps run along the row. The lowest gathers every source strip and the dummies on TREP, the middle one
-M_TH's drains (DTH), and the top one M_REP's drain (DREP), over M_REP only. Three short risers take TREP down to the
-drain strap of the tail copy's cascode, which continues right to the sink's drain, so TREP is the row's source strap,
-the risers and one strap. M_TH's two gate bars lie under the row and are joined in Metal1 under M_REP as VOVN, and
+M_TH's drains (DTH), and the top one M_REP's drain (DREP), over M_REP only. The TREP strap reaches left to the sink's
+drain, and three short risers take it down to the drain strap of the tail copy's cascode, so TREP is two straps and
+the risers between them. M_TH's two gate bars lie under the row and are joined in Metal1 under M_REP as VOVN, and
 M_REP's gate bar lies above the row as RAIL.
 
 Other devices
@@ -158,9 +158,10 @@ Other devices
 
 The tail copy is drawn as in almond_preamp2's tail slave. Its bottom device sits on the bottom ptap1 strip with its
 source strap taken down to it, and a Metal2 sheet joins its drain strap to the cascode's source strap (TBR). M_TH's
-sink (10u/4u) stands to the right of the tail copy. The cascode of M_REP sits above the row, its source strap fed by a
-riser from DREP and its drain strap carrying VDD to the right edge and down to the PMOS source (10u/2u) and its ntap1,
-which share one n-well to the right of the row. The PMOS's drain is the end of the DTH strap.
+sink (10u/4u) fills the space left of the row, with its source tied to the ring. The cascode of M_REP sits above the
+row, its source strap fed by a riser from DREP and its drain strap carrying VDD to the right edge and down to the PMOS
+source (10u/2u) and its ntap1, which share one n-well to the right of the row. The PMOS's drain is the end of the DTH
+strap.
 
 The schematic lost its four wire loads. Its devices are unchanged: LVS merges the two halves of M_TH into the
 schematic's 8-finger device and drops the two shorted dummies.
@@ -200,22 +201,22 @@ Check                    Result
 ======================== =====================================================================
 DRC                      no violation (antenna and density rules not run)
 LVS                      7 devices and 12 ports match
-Area                     1245.8 um\ :sup:`2`
-Wiring capacitance       148.0 fF over all nets
+Area                     1050.5 um\ :sup:`2`
+Wiring capacitance       147.9 fF over all nets
 Replica error            -0.30% (tt), -0.96% (ss_cold), -0.21% (ss_hot), -0.96% (ff_cold), limit +-1.5%
 ======================== =====================================================================
 
-The script takes about 0.7 s for both cells, DRC 6 to 8 s, LVS and extraction under 1 s each, and the four corners of
-the row 4 s. The schematic gives the same errors within 0.01 points.
+The script takes about 0.7 s for both cells, DRC 6 to 10 s, LVS and extraction about 1 s each, and the four corners
+of the row 4 to 6 s. The schematic gives the same errors within 0.01 points.
 
 The extracted wiring of the replica's sensitive nodes, with the schematic's former wire loads:
 
 ====== ========= ========== ====================================================
 Net    Extracted Schematic  Largest parts
 ====== ========= ========== ====================================================
-TREP   30.6 fF   20 fF      10.1 fF to TBR, 8.3 fF to DTH, 3.4 fF to VSS
+TREP   30.1 fF   20 fF      9.9 fF to TBR, 8.4 fF to DTH, 2.9 fF to VOVN
 DREP   29.8 fF   15 fF      19.3 fF to VDD, 6.3 fF to VCG
-DTH    12.3 fF   15 fF      8.3 fF to TREP, 2.1 fF to VOVN
+DTH    12.3 fF   15 fF      8.4 fF to TREP, 2.1 fF to VOVN
 VOVN   10.4 fF   20 fF      4.8 fF to VSS, 2.9 fF to TREP, 2.1 fF to DTH
 ====== ========= ========== ====================================================
 
@@ -239,11 +240,12 @@ ss_hot, 4 mA     +0.043% both   3.8 / 3.7 mV       9.3 / 9.3 mV      19 / 19   1
 ================ ============== ================== ================= ========= ==========
 
 The extracted cell has no M_REP instance to probe, so the bench reads M_REP's current from a copy without mismatch
-at M_REP's node voltages. On the schematic at tt, 4 mA the copy and the old probe of M_REP agree to 0.1 nA
-(334.144 uA), and rep_current_error_pct is 0.295%.
+at M_REP's node voltages. On the schematic at tt, 4 mA the copy and the old probe of M_REP both read 334.144 uA, and
+rep_current_error_pct is 0.295%.
 
 The extracted netlist has one device for every finger (85 against the schematic's 7), which doubles the time of the
-trim bench's 32-code sweep. At tt, 4 mA the whole bench took 401 s of CPU time with both cells extracted, 211 s with
-only almond_preamp2 extracted, and 125 s on the schematic. Rerun by hand, the sweep took 329 s as extracted, 324 s
-without the two dummies, and 151 s with the fingers merged back into the schematic's devices and Magic's
-capacitors kept. The 12 mA and ss_hot runs took 302 and 299 s as extracted, against 124 and 111 s on the schematic.
+trim bench's 32-code sweep. At tt, 4 mA the whole bench took 375 s of CPU time as extracted and 125 s on the
+schematic, and with only almond_preamp2 extracted it took 211 s. The 12 mA and ss_hot runs took 332 and 330 s as
+extracted, against 124 and 111 s on the schematic. Rerun by hand on an earlier placement with the same devices, the
+sweep at tt, 4 mA took 329 s as extracted, 324 s without the two dummies, and 151 s with the fingers merged back into
+the schematic's devices and Magic's capacitors kept.

@@ -331,7 +331,7 @@ ROW_GAP = 0.4
 NTAP_W = 1.0
 
 NWELL = (31, 0)
-REPLICA_FIGURE_SIZE = (900, 1200)
+REPLICA_FIGURE_SIZE = (760, 1200)
 
 
 class Pmos(Mos):
@@ -383,13 +383,6 @@ def draw_replica(layout):
     drawing.port(METAL1, "IMSET", gate_bar(drawing, copy))
     drawing.port(METAL1, "VTC", gate_bar(drawing, copy_cascode))
 
-    # M_TH's sink beside the tail copy, its drain on the copy's TREP strap
-    sink = Mos(drawing, 1, SINK_W, SINK_L, copy.x2 + 0.85, copy_cascode.y2 - SINK_W)
-    drawing.box(METAL2, trep_copy.left, trep_copy.bottom, sink.strip_x(0) + 0.4, trep_copy.top)
-    zone_strap(drawing, [sink.strip_x(0)], trep_copy.bottom, trep_copy.top, sink.strip_x(0) - 0.4,
-               sink.strip_x(0) + 0.4)
-    drawing.port(METAL1, "VNTH", gate_bar(drawing, sink))
-
     # Matched row: dummy, M_TH half, M_REP, M_TH half, dummy. The two halves of M_TH put its centroid on
     # M_REP's axis. M_TH's 11u fingers and the dummies share their end strips; M_REP's 10.5u fingers sit
     # ROW_GAP apart, since the two PCells space their contacts differently and would overlap them.
@@ -408,6 +401,10 @@ def draw_replica(layout):
     right_dummy = Mos(drawing, 1, TH_FINGER_W, REP_L, right_th.x2 - 0.3, row_y)
     halves = (left_th, right_th)
 
+    # M_TH's sink left of the row, its drain on the row's TREP strap
+    sink = Mos(drawing, 1, SINK_W, SINK_L, left_dummy.x1 - 0.6 - (SINK_L + STRIP_PITCH_EXTRA + 0.3), row_y)
+    drawing.port(METAL1, "VNTH", gate_bar(drawing, sink))
+
     # row straps: sources (TREP) low, M_TH's drains (DTH) in the middle, M_REP's drain (DREP) high
     row_top = row_y + TH_FINGER_W
     trep_strips = [left_dummy.strip_x(0), right_dummy.strip_x(1), rep.strip_x(0), rep.strip_x(2)]
@@ -415,7 +412,8 @@ def draw_replica(layout):
     for half in halves:
         trep_strips += [half.strip_x(k) for k in range(0, TH_HALF_FINGERS + 1, 2)]
         dth_strips += [half.strip_x(k) for k in range(1, TH_HALF_FINGERS, 2)]
-    trep = zone_strap(drawing, trep_strips, row_y + 0.4, row_y + 3.4, left_dummy.x1, right_dummy.x2)
+    trep_strips.append(sink.strip_x(1))
+    trep = zone_strap(drawing, trep_strips, row_y + 0.4, row_y + 3.4, sink.strip_x(1) - 0.4, right_dummy.x2)
     dth = zone_strap(drawing, dth_strips, row_y + 3.8, row_y + 6.8, left_dummy.x1, right_dummy.x2)
     drep = zone_strap(drawing, [rep.strip_x(1)], row_y + 7.2, rep.y2 - 0.15, rep.strip_x(1) - 0.5,
                       rep.strip_x(1) + 0.5)
@@ -454,7 +452,7 @@ def draw_replica(layout):
     drawing.port(METAL1, "VPTH", gate_bar(drawing, source))
     tie_x = source.x2 + 1.12
     drawing.pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{SOURCE_W:g}u"}, tie_x, source.y1)
-    drawing.box(NWELL, source.x1 - 0.62, sink.y2 + 0.8, tie_x + NTAP_W + 0.3, source.y2 + 1.0)
+    nwell = drawing.box(NWELL, source.x1 - 0.62, copy_cascode.y2 + 0.8, tie_x + NTAP_W + 0.3, source.y2 + 1.0)
     drawing.box(METAL2, dth.left, dth.bottom, source.strip_x(0) + 0.4, dth.top)
     zone_strap(drawing, [source.strip_x(0)], dth.bottom, dth.top, source.strip_x(0) - 0.4, source.strip_x(0) + 0.4)
 
@@ -471,12 +469,13 @@ def draw_replica(layout):
     drawing.port(METAL2, "VDD", vdd)
 
     # thick oxide over every NMOS and the PMOS, in three boxes that merge
-    drawing.box(THICK_OX, copy.x1 - 0.27, copy.y1 - 1.2, sink.x2 + 0.27, sink.y2 + 0.52)
-    drawing.box(THICK_OX, copy.x1 - 0.27, sink.y2, tie_x - 0.3, rep.y2 + 1.2)
+    left = min(copy.x1, sink.x1) - 0.27
+    drawing.box(THICK_OX, left, copy.y1 - 1.2, copy.x2 + 0.27, copy_cascode.y2 + 0.52)
+    drawing.box(THICK_OX, left, copy_cascode.y2, tie_x - 0.3, rep.y2 + 1.2)
     drawing.box(THICK_OX, cascode.x1 - 0.27, rep.y2 + 1.2, cascode.x2 + 0.27, cascode.y2 + 0.52)
 
     # substrate ties: a ring of ptap1 strips, joined in Metal1
-    ring_left, ring_right = copy.x1 - 1.3, sink.x2 + 1.3
+    ring_left, ring_right = left - 1.03, nwell.right + 0.9
     bottom_tap = (copy.y1 - 2.7, copy.y1 - 1.7)
     top_tap = (cascode.y2 + 1.0, cascode.y2 + 2.0)
     bottom = ptap(drawing, ring_left, bottom_tap[0], ring_right, bottom_tap[1])
@@ -489,8 +488,7 @@ def draw_replica(layout):
     # tail copy's and sink's sources to VSS
     drawing.box(METAL2, copy.x1, bottom_tap[0] + 0.1, copy.x2, ground.top)
     drawing.vias(copy.x1 + 0.2, bottom_tap[0] + 0.3, copy.x2 - 0.2, bottom_tap[1] - 0.3)
-    sink_source = sink.strip_x(1)
-    drawing.box(METAL1, sink_source - 0.145, sink.y1 + 1.0, ring_right - 0.16, sink.y1 + 2.0)
+    drawing.box(METAL1, ring_left + 0.16, sink.y1 + 6.0, sink.strip_x(0) + 0.145, sink.y1 + 7.0)
     return top
 
 
