@@ -239,6 +239,11 @@ tt, 12 mA        +0.641% both   10.6 / 10.6 mV     15.1 / 15.1 mV    17 / 17   1
 ss_hot, 4 mA     +0.043% both   3.8 / 3.7 mV       9.3 / 9.3 mV      19 / 19   19 / 19
 ================ ============== ================== ================= ========= ==========
 
+The replica's three loops hardly moved. At tt, 4 and 12 mA the extracted cell gives phase margins of 88.5 and
+88.4 degrees (rail_loop), 88.2 and 88.2 degrees (drain_loop) and 69.2 and 70.4 degrees (diode_loop), each within
+0.1 degree of the schematic. The start-up bench settles in 1.83 and 2.32 us, against 1.82 and 2.33 us on the
+schematic.
+
 The extracted cell has no M_REP instance to probe, so the bench reads M_REP's current from a copy without mismatch
 at M_REP's node voltages. On the schematic at tt, 4 mA the copy and the old probe of M_REP both read 334.144 uA, and
 rep_current_error_pct is 0.295%.

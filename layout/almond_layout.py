@@ -371,7 +371,7 @@ def draw_replica(layout):
     top = layout.create_cell("almond_replica")
     drawing = Drawing(layout, top)
 
-    # tail copy, its bottom half over the bottom tap and its cascode above it, centred on x = 0
+    # tail copy on x = 0, its cascode above it
     copy_width = COPY_FINGERS * (COPY_L + STRIP_PITCH_EXTRA) + 0.3
     copy = Mos(drawing, COPY_FINGERS, COPY_FINGER_W, COPY_L, -copy_width / 2, 2.7)
     copy_cascode_width = COPY_CASCODE_FINGERS * (REP_L + STRIP_PITCH_EXTRA) + 0.3
@@ -383,9 +383,9 @@ def draw_replica(layout):
     drawing.port(METAL1, "IMSET", gate_bar(drawing, copy))
     drawing.port(METAL1, "VTC", gate_bar(drawing, copy_cascode))
 
-    # Matched row: dummy, M_TH half, M_REP, M_TH half, dummy. The two halves of M_TH put its centroid on
-    # M_REP's axis. M_TH's 11u fingers and the dummies share their end strips; M_REP's 10.5u fingers sit
-    # ROW_GAP apart, since the two PCells space their contacts differently and would overlap them.
+    # Matched row: dummy, M_TH half, M_REP, M_TH half, dummy, with both centroids on M_REP's axis.
+    # M_REP stands ROW_GAP apart from the halves, because the PCells space their contacts differently on
+    # 10.5u and 11u fingers, and a shared strip would overlap them.
     row_y = copy_cascode.y2 + 1.6
     pitch = REP_L + STRIP_PITCH_EXTRA
     th_width = TH_HALF_FINGERS * pitch + 0.3
