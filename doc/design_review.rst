@@ -30,7 +30,8 @@ extracted figures come from CI's ``signoff run``.
      - M_TH's bias leaving through the replica's sink, so M_REP ran 25% low at 4 mA
      - blocker
      - M_TH's own sink at TREP, copied from a long-L diode fed by the same PMOS leg as M_TH (almond_bias, almond_replica)
-     - trim prints ``rep_current_error_pct``, M_REP's current against a twelfth of one segment's tail at balance
+     - trim prints ``rep_current_error_pct``, the current of a bench copy of M_REP at its node voltages against a
+       twelfth of one segment's tail at balance
      - tt and corner runs: -0.53 to +0.72%
    * - R3
      - The tail dropping at the crossing instant and losing part of I_M
