@@ -12,7 +12,7 @@ at start-up removes what the loop gets wrong.
                                   ▲        ▲   │ SWREP        │ tail = 100 x IMSET
                                   │        │   │              └─ cascode ─► OUT_N ─ pad ─ 50 ohm
  RAIL ◄── rail regulator ◄─ TREP ─┴─ replica ──┼── VOVN ──► comparator ──► CMP_OUT ──► almond_cal
- (cap_cmim)  (OTA, PMOS pass)   (M_REP, I_M/20) │             ▲ CMP_CLK ◄───────────────┤
+ (cap_cmim)  (OTA, PMOS pass)   (M_REP)         │             ▲ CMP_CLK ◄───────────────┤
                                       VG_D ◄── current loop (Miller op-amp, R_SET, DAC) ◄─ TRIM[4:0], DONE
 ```
 
@@ -30,7 +30,7 @@ logic compares a half-size copy of PRE2's swing against the overdrive and decide
 | DVDD | supply | 1.08 to 1.32 V | logic supply and level shifters |
 | DIN_P, DIN_N | input | AC-coupled, 0.3 to 2 V differential | data, terminated 50 ohm to RAIL on chip |
 | OUT_P, OUT_N | output | open drain | VCSEL cathode and dummy, each through a 0.3 pF pad |
-| IMSET | input | 40 to 120 uA into the pin | sets I_M = 100 I_IMSET |
+| IMSET | input | 40 to 120 uA into the pin | sets I_M = 100 I_IMSET, within about 4% (3 sigma of mismatch) |
 | RANGE1, RANGE0 | input | DVDD logic, static | output range for I_M, see below |
 | IBIAS | input | 50 uA into the pin | bias reference |
 | TRIM[4:0], DONE, CMP_CLK | input | DVDD logic | from almond_cal |
@@ -45,6 +45,13 @@ reference level V_TREF, so that the output devices keep their V_DS at every I_M.
 | 6.5 to 8.5 mA | 0, 1 | 2 | 14/52 VDD |
 | 8.5 to 10.5 mA | 1, 0 | 2 | 13/52 VDD |
 | 10.5 to 12 mA | 1, 1 | 2 | 12/52 VDD |
+
+RANGE must match I_M. At the edges of the map the off side carries less than 3% of I_M (2.73% at 6.5 mA on code 0
+and 2.60% at 6.6 mA on code 1, ss_hot), but a wrong code costs more: 12 mA on code 0 puts 5.8% in the dummy at
+ss_hot, and 4 mA on code 1 or 3 about 3.7% in the off side (full_switch bench at code 16, schematic).
+
+M_REP runs at a twelfth of one segment's tail copy, so at I_M/12 with one segment and I_M/24 with two, which keeps
+it at the VCSEL-side device's current density in every range.
 
 Reset of almond_cal must stay asserted until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and
 RANGE already applied, because the search judges its upper bits against the rail, the loops and the bias. A change
