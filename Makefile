@@ -8,7 +8,7 @@ COSIM_LIB := $(BUILD)/almond_cal_cosim.so
 COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
 COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
 
-LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds
+LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_output_stage.gds
 
 .PHONY: all clean crossings device layout layout-figure mismatch test
 
@@ -34,12 +34,13 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 # KLayout's Python with the kit's PCells
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/almond_layout.py
+$(LAYOUT_GDS) &: layout/almond_layout.py
 	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds
 
-# picture of doc/layout.rst, committed
+# pictures of doc/layout.rst, committed
 layout-figure:
-	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds --png doc/almond_preamp2.png
+	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds --png doc/almond_preamp2.png \
+		--output-stage-png doc/almond_output_stage.png
 
 # output device figures of doc/device_figures.rst
 device:

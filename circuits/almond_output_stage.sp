@@ -79,18 +79,14 @@ xmcl VDD VTB VTC VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * gate line decoupling
 * TAIL's dip at every edge kicks the gate lines through the tail devices' Cgd. The servo's dominant
 * pole sits on its output node, and VTC, which drives only static devices, keeps a small capacitor.
-xcbg IMSET VSS cap_cmim w=81.6u l=81.6u
-xcbt VTB VSS cap_cmim w=81.6u l=81.6u
+* The kit allows at most 5625 um2 in one MIM device, so each 81.6u square is drawn as two of 57.7u.
+xcbg1 IMSET VSS cap_cmim w=57.7u l=57.7u
+xcbg2 IMSET VSS cap_cmim w=57.7u l=57.7u
+xcbt2 VTB VSS cap_cmim w=57.7u l=57.7u
+xcbt3 VTB VSS cap_cmim w=57.7u l=57.7u
 xcbt1 VTB1 VSS cap_cmim w=57.7u l=57.7u
-xcso SERVO_OUT VSS cap_cmim w=81.6u l=81.6u
+xcso1 SERVO_OUT VSS cap_cmim w=57.7u l=57.7u
+xcso2 SERVO_OUT VSS cap_cmim w=57.7u l=57.7u
 xcbc VTC VSS cap_cmim w=25.8u l=25.8u
 
-* wire loads
-xcw1 TAIL VSS cparasitic c=40f
-xcw6 TAIL1 VSS cparasitic c=40f
-xcw2 OUT_P VSS cparasitic c=50f
-xcw3 OUT_N VSS cparasitic c=40f
-xcw4 G_P VSS cparasitic c=40f
-xcw5 G_N VSS cparasitic c=40f
-xcw7 VTC VSS cparasitic c=20f
 .ends almond_output_stage

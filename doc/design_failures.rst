@@ -238,3 +238,30 @@ at the cold corners instead of 1.2 V and lost about 1% of its current, so it wen
 balance and full-switch points converge by dynamic gmin stepping at all four locked corners at 4 and 12 mA, in
 5 to 10 s for the two points, and the trim bench at tt, 4 mA takes 236 s. The bias bench moved by at most 0.3 points at
 the locked corners and the crossings, and the start-up times by under 0.02 us.
+
+Output stage decoupling over the MIM area limit
+-----------------------------------------------
+The first drawing of almond_output_stage placed the 81.6u squares on IMSET, VTB and SERVO_OUT as single
+cap_cmim devices, and the kit's DRC deck refused all three under MIM.g, which allows at most 5625 um2 in one MIM
+device. Each is now two 57.7u squares side by side with their top plates joined, in the schematic as in the
+layout, so the capacitance is unchanged and LVS compares like with like.
+
+Thick oxide between the rows of the output stage
+------------------------------------------------
+The same first drawing gave 25 TGO.e errors (ThickGateOx space under 0.86 um). The tail rows stand 2 um apart
+and the pair's three devices 1 um apart, and each device's thick oxide reaches 0.27 um past its active area, or
+0.62 um for a pmosHV. One thick oxide box now covers each segment's column and another the row of small
+devices.
+
+Overlapping substrate ties
+--------------------------
+The side and middle ptap1 strips of the output stage started inside the bottom strip, and the overlapping
+PCells put contact bars and contacts too close (CntB.a, CntB.b, Cnt.b and M1.c1 errors). The strips now stop
+0.4 um short of the bottom one and are joined to it in Metal1.
+
+Slow operating point of the output stage bench
+----------------------------------------------
+The output_tail bench's operating point took about 3 minutes of dynamic gmin stepping at ss_cold and ff_cold
+against 3 s at tt and ss_hot, so one run of the stage's configuration took 13 minutes on two cores. A
+.nodeset near the balance point (IMSET, VTC, VTB, TB, TR, the servo's nodes and TAIL) brought the ss_cold run at
+40 uA, range 0 to 2.6 s with the same result (tail error +0.306%).

@@ -2,8 +2,9 @@ Layout
 ======
 
 The drawn blocks come from one KLayout script, ``layout/almond_layout.py``, which places IHP's SG13G2 PCells
-(library SG13_dev) and wires them with straight Metal1 and Metal2 on a fixed plan for each cell. ``make`` runs it
-with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. So far it draws ``almond_preamp2``.
+(library SG13_dev) and wires them with straight metal on a fixed plan for each cell. ``make`` runs it with
+``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. So far it draws ``almond_preamp2`` and
+``almond_output_stage``.
 
 .. image:: almond_preamp2.png
    :alt: almond_preamp2 as drawn, resistor row on top, pair and replica below it, tail slaves at the bottom
@@ -112,3 +113,122 @@ At ff_cold, 4 mA the crossing went from 46.1% to 45.7%. We looked for the cause 
 the ff_cold deck by hand with groups of PRE2's extracted capacitances removed. Taking out TAIL's, the gate lines' or the
 inputs' each lowered the crossing by another 0.1 to 0.3 points, so no single group of wiring accounts for it, and
 it is of the size that small changes in PRE2 give this eye.
+
+almond_output_stage
+-------------------
+
+.. image:: almond_output_stage.png
+   :alt: almond_output_stage as drawn, the two segments on top, the small devices under them, the decoupling at the bottom
+
+The cell is 241 um wide and 275 um high, and most of it is decoupling. The two segments stand side by side as
+mirror images about the cell's axis, segment 0 on the left. Each segment is a column with, from the bottom up, six
+rows of its tail bottom device (50 fingers of 6u each), two rows of its tail cascode (50 fingers of 4u each), and
+its pair. The dummy-side cascode sits on the axis above both pairs. Under the columns lie a routing channel, one row
+of the 26 small devices (reference units, segment switches, cascode bias, servo and follower) and two rows of
+cap_cmim.
+
+Each pair is laid out as A B A: the dummy-side device (11 fingers) in the middle and the VCSEL-side device in two
+halves of 6 fingers on either side, so the two sides of a segment share one centroid and a gradient moves them
+alike. All three devices of a pair have their sources on one Metal2 strap (TAIL or TAIL1). Four Metal3 stripes, 1.5
+um each, take TAIL straight down to the drain straps of the tail cascode under the pair, so TAIL and TAIL1 are
+short and exact mirror images of each other.
+
+The gate lines run under the pairs as two Metal1 tracks across both segments. The VCSEL-side gate bars join G_P
+directly, and each dummy-side gate bar drops to G_N through a short Metal2 jumper over G_P. OUT_P is a Metal3 bus
+over the drain halves of the pairs, 6.5 um high, with vias only onto the VCSEL-side straps. The dummy-side drains
+rise under it to the DUM bus (Metal2, 6 um), which feeds the source of the dummy-side cascode, and OUT_N leaves
+from that cascode's drain strap, 18.6 um wide. At the kit's DC limits of 1 mA/um for Metal1 and 2 mA/um for
+Metal2 and Metal3, these widths carry 12 mA on OUT_P, OUT_N, DUM and each TAIL. The VSS bus under the columns is
+6.2 um of Metal2 for the same reason.
+
+Through the tail rows, Metal3 stripes on a 2.75 um pitch alternate between VSS, which joins the sources of the
+bottom rows to the VSS bus, and TB, which joins their drains to the cascode sources. The gate bars of the bottom
+rows reach IMSET on a Metal2 line along the column's outer side, and those of the cascode rows reach VTB (VTB1 for
+segment 1) on a second line beside it. The small devices put every source and drain contact column and their
+gate on its own Metal2 stub up into the channel, where each net has one Metal3 track. The capacitors' top plates
+come up to their tracks in Metal4, and their bottom plates are joined in Metal5 and reach VSS through a Metal4
+line on the axis.
+
+The ptap1 strips run under the columns, along both sides and down the axis of the tail rows, beside the pairs on
+the axis (tied down by a Metal2 riser), and over the NMOS part of the small-device row. The PMOS part sits in its
+own n-well with an ntap1 strip tied to VDD. VSS is the only ground.
+
+Ports
+~~~~~
+
+============== ====== ==============================================
+Port           Layer  Where
+============== ====== ==============================================
+OUT_P          Metal3 bus over the pairs' drains
+OUT_N          Metal2 above the dummy-side cascode
+G_P, G_N       Metal1 tracks under the pairs
+VCASN          Metal1 gate bar of the dummy-side cascode
+VSS            Metal2 bus under the columns
+IMSET, VTC,    Metal3 channel tracks
+VTC_REF, VBN,
+VBP, VDD,
+RANGE0_H,
+RANGE0_L,
+RANGE1_H,
+RANGE1_L
+============== ====== ==============================================
+
+Sizes
+~~~~~
+
+Every W, L and finger count is the schematic's. The tails are split into rows of 50 fingers, which LVS merges as
+parallel devices, and each 81.6u decoupling square of the first schematic is two 57.7u squares, because the kit
+allows at most 5625 um\ :sup:`2` in one MIM device (MIM.g). The small devices are listed with their nets in
+``STAGE_SMALL_DEVICES``, and the channel's track order in ``STAGE_TRACKS``. The script stops if the small-device row
+grows past the IMSET lines or if two capacitor drops come closer than 3 um.
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/almond_output_stage.toml`` gives SIGNOFF PASS. Its row, on ``benches/output_tail.sp``, holds
+the gates at 1.87 V, which puts TAIL at 0.79 V as in the whole driver at tt, 4 mA, takes OUT_P and OUT_N from VDD
+through sense sources, VCASN 0.3 V below VDD, VBN and VBP from diodes at 50 uA and IMSET from 40 or 120 uA, and
+compares OUT_P + OUT_N with 100 IMSET in range 0 and range 3. The bench starts its operating point from a
+``.nodeset`` near the balance point, because from zero the cold corners took about 3 minutes each.
+
+======================== ==================================================
+Check                    Result
+======================== ==================================================
+DRC                      no violation (antenna and density rules not run)
+LVS                      43 devices and 16 ports match
+Area                     66263 um\ :sup:`2`
+Wiring capacitance       1832 fF over all nets
+Tail current error       -0.38% to +0.38% over the 16 points, limit +-1%
+======================== ==================================================
+
+The worst points are +0.38% at ss_hot, 120 uA, range 0 and -0.38% at ff_cold, 40 uA, range 3. The script takes
+about 1 s for both cells, DRC 11 to 25 s (the longer with other runs on the machine), LVS 4 to 5 s and extraction
+3 s. One whole run takes about 1.5 minutes on one core.
+
+The extracted wiring on the nets that switch is 94 fF on each of TAIL and TAIL1, 41 fF on G_P, 40 fF on G_N, 53 fF
+on OUT_P, 29 fF on OUT_N and 79 fF on DUM. Of TAIL's, 46 fF goes to TB, mostly between the alternating source and
+drain strips of the tail cascode's 100 fingers, and 12 to 13 fF each to OUT_P and VTB. Most of the 1832 fF sits on
+the DC nets of the tail rows (IMSET 610 fF, TB and TB1 about 360 fF each), which the decoupling dwarfs.
+
+In the whole driver
+~~~~~~~~~~~~~~~~~~~
+
+``signoff/almond.toml`` gives almond_output_stage its layout, and the schematic has lost its wire loads. The link
+bench at tt, schematic against extracted output stage (PRE2 extracted in both, all other blocks schematic), from
+``signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=0.004,0.012`` on this configuration and on
+the one before the stage was drawn:
+
+========= ===================== ===================== ===================== ===================== ============
+I_M       Crossing              Rise                  Fall                  Off-side share        Final code
+========= ===================== ===================== ===================== ===================== ============
+4 mA      49.4% / 50.3%         98 / 93 ps            136 / 131 ps          1.37% / 1.37%         15 / 15
+12 mA     47.6% / 48.2%         127 / 117 ps          158 / 151 ps          1.25% / 1.25%         18 / 18
+========= ===================== ===================== ===================== ===================== ============
+
+The extracted stage gives crossings 0.6 to 0.9 points higher and edges 5 to 10 ps faster, although TAIL carries
+94 fF of wiring against the 40 fF that the schematic assumed. The devices account for it. Magic writes every finger
+as a device of its own with ``pre_layout=0``, with which the kit's model drops its own allowance for overlap and
+fringe capacitance, since the extraction is meant to supply it. In a small deck run by hand at tt, with one 126u
+VCSEL-side device at the gate 1.87 V, source 0.79 V and drain 1.5 V, the drain-to-gate transcapacitance was 170 fF
+as one 12-finger device and 96 fF as twelve fingers written as extracted, and the gate capacitance 220 fF against
+206 fF.

@@ -310,13 +310,442 @@ def draw_preamp2(layout):
     return top
 
 
+# almond_output_stage sizes
+STAGE_PAIR_FINGER_W = 10.5
+STAGE_PAIR_L = 0.45
+STAGE_VCSEL_HALF_FINGERS = 6        # the VCSEL side in two halves either side of the dummy side
+STAGE_DUMMY_FINGERS = 11
+STAGE_CASCODE_ROWS = 2
+STAGE_CASCODE_ROW_FINGERS = 50
+STAGE_CASCODE_FINGER_W = 4.0
+STAGE_CASCODE_L = 0.45
+STAGE_SINK_ROWS = 6
+STAGE_SINK_ROW_FINGERS = 50
+STAGE_SINK_FINGER_W = 6.0
+STAGE_SINK_L = 0.5
+STAGE_DUMMY_CASCODE_FINGERS = 22
+STAGE_DUMMY_CASCODE_FINGER_W = 10.0
+
+# Small devices in one row, left to right: name, kind, fingers, finger width, length, drain, gate, source.
+STAGE_SMALL_DEVICES = [
+    ("xsg1a", "nmosHV", 1, 4.0, 0.45, "VTB", "RANGE0_H", "VTB1"),
+    ("xsg1b", "nmosHV", 1, 4.0, 0.45, "VTB", "RANGE1_H", "VTB1"),
+    ("xsd1a", "nmosHV", 1, 4.0, 0.45, "VTB1", "RANGE0_L", "SD1"),
+    ("xsd1b", "nmosHV", 1, 4.0, 0.45, "SD1", "RANGE1_L", "VSS"),
+    ("xmcb", "nmosHV", 1, 1.5, 0.45, "VTB", "VTB", "VSS"),
+    ("xmtb", "nmosHV", 1, 6.0, 0.5, "PB", "IMSET", "VSS"),
+    ("xmcr", "nmosHV", 3, 4.0, 0.45, "IMSET", "VTC_REF", "TR"),
+    ("xmtr", "nmosHV", 3, 6.0, 0.5, "TR", "IMSET", "VSS"),
+    ("xsr1a", "nmosHV", 1, 4.0, 0.45, "IMSET", "RANGE0_H", "RD1"),
+    ("xsr1b", "nmosHV", 1, 4.0, 0.45, "IMSET", "RANGE1_H", "RD1"),
+    ("xmcr1", "nmosHV", 3, 4.0, 0.45, "RD1", "VTC_REF", "TR1"),
+    ("xmtr1", "nmosHV", 3, 6.0, 0.5, "TR1", "IMSET", "VSS"),
+    ("xma1", "nmosHV", 1, 10.0, 1.0, "MIRS", "LIFT_B", "SERVO_T"),
+    ("xma2", "nmosHV", 1, 10.0, 1.0, "SERVO_OUT", "LIFT_R", "SERVO_T"),
+    ("xmat", "nmosHV", 1, 2.0, 1.0, "SERVO_T", "VBN", "VSS"),
+    ("xmsf", "nmosHV", 1, 10.0, 1.0, "VDD", "SERVO_OUT", "VTC"),
+    ("xmss", "nmosHV", 1, 2.0, 1.0, "VTC", "VBN", "VSS"),
+    ("xmcl", "nmosHV", 1, 1.0, 1.0, "VDD", "VTB", "VTC"),
+    ("xmpb", "pmosHV", 1, 10.0, 1.0, "PB", "PB", "VDD"),
+    ("xmpc", "pmosHV", 4, 10.0, 1.0, "VTB", "PB", "VDD"),
+    ("xmfs1", "pmosHV", 1, 4.0, 1.0, "LIFT_B", "VBP", "VDD"),
+    ("xmf1", "pmosHV", 1, 10.0, 1.0, "VSS", "TB", "LIFT_B"),
+    ("xmf2", "pmosHV", 1, 10.0, 1.0, "VSS", "TR", "LIFT_R"),
+    ("xmfs2", "pmosHV", 1, 4.0, 1.0, "LIFT_R", "VBP", "VDD"),
+    ("xmm1", "pmosHV", 1, 4.0, 2.0, "MIRS", "MIRS", "VDD"),
+    ("xmm2", "pmosHV", 1, 4.0, 2.0, "SERVO_OUT", "MIRS", "VDD"),
+]
+
+# Decoupling in two rows under the small devices: net, unit size, units, and the tab's offset from the group's
+# left edge. Units of one net sit side by side with their top plates joined. The tabs are staggered so that no
+# two drops share a column.
+STAGE_CAPS_UPPER = [("VTB", 57.7, 2, 20.0), ("IMSET", 57.7, 2, 95.0)]
+STAGE_CAPS_LOWER = [("SERVO_OUT", 57.7, 2, 10.0), ("VTC", 25.8, 1, 12.9), ("VTB1", 57.7, 1, 40.0)]
+STAGE_CAP_GAP = 3.0
+
+# Channel tracks from the top; TB first, so the tail bottom's stripe joins it without a crossing.
+STAGE_TRACKS = ["TB", "IMSET", "VTB", "VTB1", "RANGE0_H", "RANGE1_H", "RANGE0_L", "RANGE1_L", "SD1", "PB", "VTC_REF",
+                "TR", "RD1", "TR1", "MIRS", "LIFT_B", "LIFT_R", "SERVO_T", "SERVO_OUT", "VTC", "VBN", "VBP", "VDD"]
+STAGE_TRACK_PORTS = ["IMSET", "RANGE0_H", "RANGE1_H", "RANGE0_L", "RANGE1_L", "VTC_REF", "VTC", "VBN", "VBP", "VDD"]
+
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOP_METAL1 = (126, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+TOP_VIA1 = (125, 0)
+NWELL = (31, 0)
+TOP_VIA1_SIZE = 0.42
+TOP_VIA1_SPACE = 0.42
+
+# Every segment column has its inner device edge this far from the cell's axis.
+STAGE_INNER_EDGE = 2.0
+STAGE_STRIPE_W = 1.5
+STAGE_STRIPE_PITCH = 2.75
+STAGE_DEVICE_GAP = 1.6
+STAGE_TRACK_PITCH = 0.8
+STAGE_TRACK_HALF = 0.2
+
+
+class Transistor(Mos):
+    """An nmosHV or pmosHV PCell, placed and addressed like Mos."""
+
+    def __init__(self, drawing, kind, fingers, finger_w, length, x, y, mirror=False):
+        self.fingers, self.finger_w, self.length = fingers, finger_w, length
+        self.pitch = length + STRIP_PITCH_EXTRA
+        self.width = fingers * self.pitch + 0.3
+        self.x1, self.y1 = x, y
+        self.x2, self.y2 = x + self.width, y + finger_w
+        params = {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}
+        cell = drawing.layout.create_cell(kind, "SG13_dev", params)
+        activ = db.DBox()
+        for shape in cell.shapes(drawing.layout.layer(*ACTIV)).each():
+            activ += shape.dbox
+        if abs(activ.width() - self.width) > 1e-3 or abs(activ.height() - finger_w) > 1e-3:
+            raise RuntimeError(f"{kind} {params} is not the expected {self.width:.3f} x {finger_w} um")
+        trans = db.DCplxTrans(1, 180, True, x + self.width, y) if mirror else db.DCplxTrans(x, y)
+        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.mirror = mirror
+
+
+def cut_array(drawing, layer, x1, y1, x2, y2, size=VIA_SIZE, space=VIA_SPACE, array_space=VIA_SPACE_ARRAY):
+    """Cuts of one via layer filling a box, centred in it; nothing if the box is too small."""
+    def count(length, gap):
+        return int((length + gap + 1e-6) // (size + gap))
+    nx, ny = count(x2 - x1, space), count(y2 - y1, space)
+    if nx > 3 and ny > 3:
+        space = array_space
+        nx, ny = count(x2 - x1, space), count(y2 - y1, space)
+    left = (x1 + x2 - nx * size - (nx - 1) * space) / 2
+    bottom = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            drawing.box(layer, x, y, x + size, y + size)
+    return nx * ny
+
+
+def cuts_in_overlap(drawing, layer, a, b, margin=0.06):
+    """Cuts where two drawn boxes overlap."""
+    x1, x2 = max(a.left, b.left) + margin, min(a.right, b.right) - margin
+    y1, y2 = max(a.bottom, b.bottom) + margin, min(a.top, b.top) - margin
+    if x2 - x1 < VIA_SIZE or y2 - y1 < VIA_SIZE:
+        return 0
+    return cut_array(drawing, layer, x1, y1, x2, y2)
+
+
+def draw_output_stage(layout):
+    top = layout.create_cell("almond_output_stage")
+    drawing = Drawing(layout, top)
+    box = drawing.box
+
+    sink_width = STAGE_SINK_ROW_FINGERS * (STAGE_SINK_L + STRIP_PITCH_EXTRA) + 0.3
+    cascode_width = STAGE_CASCODE_ROW_FINGERS * (STAGE_CASCODE_L + STRIP_PITCH_EXTRA) + 0.3
+    pair_pitch = STAGE_PAIR_L + STRIP_PITCH_EXTRA
+    half_width = STAGE_VCSEL_HALF_FINGERS * pair_pitch + 0.3
+    dummy_width = STAGE_DUMMY_FINGERS * pair_pitch + 0.3
+    pair_gap = 1.0
+    column_half = sink_width / 2
+    centre_u = STAGE_INNER_EDGE + column_half
+    outer_edge = STAGE_INNER_EDGE + sink_width
+    imset_line = (outer_edge + 1.0, outer_edge + 2.0)
+    vtb_line = (outer_edge + 2.6, outer_edge + 3.6)
+    outer_tap = (outer_edge + 4.4, outer_edge + 5.0)
+
+    # vertical plan, column bottom tie and VSS bus at y = 0
+    # The bus carries the whole I_M along the cell, which at 2 mA/um of Metal2 takes 6 um.
+    vss_bus = (0.0, 6.2)
+    sink_y = [vss_bus[1] + 1.6 + row * (STAGE_SINK_FINGER_W + 2.0) for row in range(STAGE_SINK_ROWS)]
+    cascode_base = sink_y[-1] + STAGE_SINK_FINGER_W + 2.0
+    cascode_y = [cascode_base + row * (STAGE_CASCODE_FINGER_W + 2.0) for row in range(STAGE_CASCODE_ROWS)]
+    tail_top = cascode_y[-1] + STAGE_CASCODE_FINGER_W
+    pair_y = tail_top + 4.5
+    pair_top = pair_y + STAGE_PAIR_FINGER_W
+    out_p_top = pair_top + 1.5
+    dummy_bus = (pair_top + 2.0, pair_top + 8.0)
+    dummy_cascode_y = dummy_bus[1] + 1.6
+
+    # bottom tie under both columns, VSS bus over it between the IMSET lines
+    ptap(drawing, -outer_tap[1], vss_bus[0], outer_tap[1], vss_bus[1])
+    vss = box(METAL2, -imset_line[0] + 0.4, vss_bus[0], imset_line[0] - 0.4, vss_bus[1])
+    drawing.vias(-imset_line[0] + 0.5, vss_bus[0] + 0.3, imset_line[0] - 0.5, vss_bus[1] - 0.3)
+    drawing.port(METAL2, "VSS", vss)
+
+    # middle tie along the tails, and one beside the pairs reached by a Metal2 riser
+    ptap(drawing, -0.3, vss_bus[1] + 0.4, 0.3, tail_top)
+    ptap(drawing, -0.3, pair_y, 0.3, pair_top)
+    box(METAL1, -0.14, vss_bus[0] + 0.3, 0.14, tail_top - 0.17)
+    box(METAL1, -0.14, pair_y + 0.17, 0.14, pair_top - 0.17)
+    box(METAL2, -0.3, tail_top - 1.2, 0.3, pair_y + 1.2)
+    drawing.vias(-0.14, tail_top - 1.1, 0.14, tail_top - 0.3)
+    drawing.vias(-0.14, pair_y + 0.3, 0.14, pair_y + 1.1)
+
+    gate_tracks = {"G_P": (pair_y - 1.75, pair_y - 1.15), "G_N": (pair_y - 2.75, pair_y - 2.15)}
+    pair_span = []
+    side_lines = {}
+    for side in (-1, 1):
+        def xs(u1, u2):
+            x1, x2 = side * u1, side * u2
+            return min(x1, x2), max(x1, x2)
+
+        def place(kind, fingers, finger_w, length, centre, y):
+            width = fingers * (length + STRIP_PITCH_EXTRA) + 0.3
+            return Transistor(drawing, kind, fingers, finger_w, length, side * centre - width / 2, y, mirror=side < 0)
+
+        centre = side * centre_u
+
+        # outer tie and the gate lines of the tails
+        x1, x2 = xs(*outer_tap)
+        ptap(drawing, x1, vss_bus[1] + 0.4, x2, tail_top)
+        box(METAL1, x1 + 0.16, vss_bus[0] + 0.3, x2 - 0.16, tail_top - 0.17)
+        x1, x2 = xs(*imset_line)
+        imset = box(METAL2, x1, vss_bus[0] - 3.0, x2, cascode_base - 1.0)
+        x1, x2 = xs(*vtb_line)
+        vtb = box(METAL2, x1, vss_bus[0] - 3.0, x2, tail_top - 0.2)
+        side_lines[side] = (imset, vtb)
+
+        # bottom devices, six rows of 50 fingers
+        stripes = [(k, sign * (k + 0.5) * STAGE_STRIPE_PITCH) for k in range(8) for sign in (-1, 1)]
+        sink_rows = []
+        for y in sink_y:
+            mos = place("nmosHV", STAGE_SINK_ROW_FINGERS, STAGE_SINK_FINGER_W, STAGE_SINK_L, centre_u, y)
+            source, drain = mos_straps(drawing, mos, 0)
+            bar = gate_bar(drawing, mos)
+            x1, x2 = xs(column_half + centre_u - 0.5, imset_line[1])
+            box(METAL1, x1, bar.bottom, x2, bar.top)
+            drawing.vias(max(x1, imset.left) + 0.05, bar.bottom + 0.05, min(x2, imset.right) - 0.05, bar.top - 0.05)
+            sink_rows.append((source, drain))
+
+        # tail cascodes, two rows of 50 fingers
+        cascode_rows = []
+        for y in cascode_y:
+            mos = place("nmosHV", STAGE_CASCODE_ROW_FINGERS, STAGE_CASCODE_FINGER_W, STAGE_CASCODE_L, centre_u, y)
+            source, drain = mos_straps(drawing, mos, 0)
+            bar = gate_bar(drawing, mos)
+            x1, x2 = xs(cascode_width / 2 + centre_u - 0.5, vtb_line[1])
+            box(METAL1, x1, bar.bottom, x2, bar.top)
+            drawing.vias(max(x1, vtb.left) + 0.05, bar.bottom + 0.05, min(x2, vtb.right) - 0.05, bar.top - 0.05)
+            cascode_rows.append((source, drain))
+
+        # pair: VCSEL-side halves either side of the dummy side, sharing TAIL
+        dummy = place("nmosHV", STAGE_DUMMY_FINGERS, STAGE_PAIR_FINGER_W, STAGE_PAIR_L, centre_u, pair_y)
+        halves = [place("nmosHV", STAGE_VCSEL_HALF_FINGERS, STAGE_PAIR_FINGER_W, STAGE_PAIR_L,
+                        centre_u + sign * (dummy_width / 2 + pair_gap + half_width / 2), pair_y) for sign in (-1, 1)]
+        half_highs = []
+        for mos in halves:
+            low, high = mos_straps(drawing, mos, 0, out_p_top)
+            half_highs.append(high)
+            bar = gate_bar(drawing, mos)
+            box(METAL1, bar.left, gate_tracks["G_P"][1] - 0.1, bar.right, bar.bottom + 0.1)
+            pair_span += [mos.x1, mos.x2]
+        low, dummy_high = mos_straps(drawing, dummy, 0, dummy_bus[0] + 0.5)
+        bar = gate_bar(drawing, dummy)
+        box(METAL2, centre - 0.4, gate_tracks["G_N"][0], centre + 0.4, bar.top)
+        drawing.vias(centre - 0.35, bar.bottom + 0.05, centre + 0.35, bar.top - 0.05)
+        drawing.vias(centre - 0.35, gate_tracks["G_N"][0] + 0.05, centre + 0.35, gate_tracks["G_N"][1] - 0.05)
+        pair_low = box(METAL2, min(m.x1 for m in halves), low.bottom, max(m.x2 for m in halves), low.top)
+
+        # One thick oxide box over the column, since the rows' own boxes stand closer than TGO.e allows.
+        x1, x2 = xs(STAGE_INNER_EDGE - 0.27, outer_edge + 0.27)
+        box(THICK_OX, x1, sink_y[0] - 1.2, x2, pair_top + 0.52)
+
+        # Metal3 stripes: VSS and TB through the bottom rows, TB and TAIL through the cascodes
+        for k, offset in stripes:
+            x1, x2 = centre + offset - STAGE_STRIPE_W / 2, centre + offset + STAGE_STRIPE_W / 2
+            if k % 2 == 0:
+                # TB; the innermost of segment 0 runs on into the channel for the servo
+                bottom = sink_rows[0][1].bottom
+                if side < 0 and k == 0 and offset > 0:
+                    bottom = vss_bus[0]
+                    stripe_tb = (x1, x2)
+                stripe = box(METAL3, x1, bottom, x2, cascode_rows[-1][0].top)
+                for source, drain in sink_rows:
+                    cuts_in_overlap(drawing, VIA2, stripe, drain)
+                for source, drain in cascode_rows:
+                    cuts_in_overlap(drawing, VIA2, stripe, source)
+            else:
+                stripe = box(METAL3, x1, vss_bus[0], x2, sink_rows[-1][0].top)
+                cuts_in_overlap(drawing, VIA2, stripe, vss)
+                for source, drain in sink_rows:
+                    cuts_in_overlap(drawing, VIA2, stripe, source)
+                if abs(offset) < dummy_width / 2 + pair_gap + half_width:
+                    # TAIL
+                    stripe = box(METAL3, x1, cascode_rows[0][1].bottom, x2, pair_low.top)
+                    for source, drain in cascode_rows:
+                        cuts_in_overlap(drawing, VIA2, stripe, drain)
+                    cuts_in_overlap(drawing, VIA2, stripe, pair_low)
+        side_lines[side] += (half_highs, dummy_high)
+
+    # gate lines across both pairs
+    left, right = min(pair_span), max(pair_span)
+    for name, (y1, y2) in gate_tracks.items():
+        drawing.port(METAL1, name, box(METAL1, left, y1, right, y2))
+
+    # OUT_P over the VCSEL-side drains
+    out_p = box(METAL3, left, pair_y + STAGE_PAIR_FINGER_W / 2 + 0.2, right, out_p_top)
+    for side in (-1, 1):
+        for high in side_lines[side][2]:
+            cuts_in_overlap(drawing, VIA2, out_p, high, 0.1)
+    drawing.port(METAL3, "OUT_P", out_p)
+
+    # DUM bus and the dummy-side cascode above it
+    dummy_left = min(side_lines[s][3].left for s in (-1, 1))
+    dummy_right = max(side_lines[s][3].right for s in (-1, 1))
+    box(METAL2, dummy_left, dummy_bus[0], dummy_right, dummy_bus[1])
+    cascode = Transistor(drawing, "nmosHV", STAGE_DUMMY_CASCODE_FINGERS, STAGE_DUMMY_CASCODE_FINGER_W, STAGE_PAIR_L,
+                         -(STAGE_DUMMY_CASCODE_FINGERS * pair_pitch + 0.3) / 2, dummy_cascode_y)
+    out_n_top = cascode.y2 + 6.6
+    low, high = mos_straps(drawing, cascode, 0, out_n_top)
+    box(METAL2, cascode.x1, dummy_bus[1] - 0.5, cascode.x2, low.top)
+    drawing.port(METAL2, "OUT_N", box(METAL2, cascode.x1, cascode.y2 + 0.6, cascode.x2, out_n_top))
+    drawing.port(METAL1, "VCASN", gate_bar(drawing, cascode))
+
+    # small devices in one row under the columns, with the channel between
+    channel_top = vss_bus[0] - 0.6
+    track_y = {net: channel_top - STAGE_TRACK_HALF - i * STAGE_TRACK_PITCH for i, net in enumerate(STAGE_TRACKS)}
+    channel_bottom = min(track_y.values()) - STAGE_TRACK_HALF
+    row_top = channel_bottom - 3.0
+    pins = {net: [] for net in STAGE_TRACKS}
+
+    widths = [fingers * (length + STRIP_PITCH_EXTRA) + 0.3 for _, _, fingers, _, length, *_ in STAGE_SMALL_DEVICES]
+    total = sum(widths) + STAGE_DEVICE_GAP * (len(widths) - 1) + 2.0
+    x = -total / 2
+    row_left = x
+    nmos_right = pmos_left = None
+    lowest = row_top
+    gaps = {"nmosHV": [], "pmosHV": []}
+    for (name, kind, fingers, finger_w, length, drain, gate, source), width in zip(STAGE_SMALL_DEVICES, widths):
+        if kind == "pmosHV" and pmos_left is None:
+            nmos_right = x - STAGE_DEVICE_GAP
+            x += 2.0
+            pmos_left = x
+        mos = Transistor(drawing, kind, fingers, finger_w, length, x, row_top - finger_w)
+        for k in range(fingers + 1):
+            net = source if k % 2 == 0 else drain
+            sx = mos.strip_x(k)
+            box(METAL1, sx - 0.145, row_top - 0.6, sx + 0.145, row_top - 0.05)
+            drawing.vias(sx - 0.095, row_top - 0.5, sx + 0.095, row_top - 0.15)
+            pins.setdefault(net, []).append((sx, row_top - 0.55, 0.15))
+        bar = gate_bar(drawing, mos)
+        box(METAL1, bar.right - 0.1, bar.bottom, mos.x2 + 0.95, bar.top)
+        drawing.vias(mos.x2 + 0.5, bar.bottom + 0.05, mos.x2 + 0.8, bar.top - 0.05)
+        pins.setdefault(gate, []).append((mos.x2 + 0.65, bar.bottom, 0.15))
+        lowest = min(lowest, bar.bottom - 0.5)
+        gaps[kind].append(mos.x2 + 1.2)
+        x = mos.x2 + STAGE_DEVICE_GAP
+    row_right = x - STAGE_DEVICE_GAP
+    if row_left < -imset_line[0] + 1.0 or row_right > imset_line[0] - 1.0:
+        raise RuntimeError("the small devices have grown past the IMSET lines")
+
+    box(THICK_OX, row_left - 0.7, lowest, row_right + 0.7, row_top + 0.7)
+
+    # ties over the row: ptap1 over the NMOS part, ntap1 in the PMOS well
+    tap_y = (row_top + 1.2, row_top + 1.8)
+    box_tap = ptap(drawing, row_left, tap_y[0], nmos_right, tap_y[1])
+    # tie stubs in the gaps, clear of the gate and strip stubs
+    for sx in (gaps["nmosHV"][0], gaps["nmosHV"][-2]):
+        pins["VSS"].append((sx, tap_y[0], 0.15))
+        drawing.vias(sx - 0.095, box_tap.bottom + 0.035, sx + 0.095, box_tap.top - 0.035)
+    drawing.pcell("ntap1", {"w": f"{row_right - pmos_left + 1.0:g}u", "l": "1u"}, pmos_left - 0.5, row_top + 1.2)
+    for sx in (gaps["pmosHV"][0], gaps["pmosHV"][-2]):
+        drawing.vias(sx - 0.095, row_top + 1.4, sx + 0.095, row_top + 2.0)
+        pins["VDD"].append((sx, row_top + 1.3, 0.15))
+    box(NWELL, pmos_left - 1.4, lowest, row_right + 1.4, row_top + 2.7)
+
+    # stubs up to the tracks, VSS up to the bus
+    for net, points in pins.items():
+        for sx, y, half in points:
+            if net == "VSS":
+                box(METAL2, sx - half, y, sx + half, vss_bus[0] + 0.6)
+                continue
+            ty = track_y[net]
+            box(METAL2, sx - half, y, sx + half, ty + 0.145)
+            box(VIA2, sx - 0.095, ty - 0.095, sx + 0.095, ty + 0.095)
+
+    # side lines and the servo's TB stripe down into the channel
+    ends = {net: [sx for sx, _, _ in points] for net, points in pins.items()}
+    for side in (-1, 1):
+        imset, vtb = side_lines[side][:2]
+        for net, line in (("IMSET", imset), ("VTB" if side < 0 else "VTB1", vtb)):
+            ty = track_y[net]
+            box(METAL2, line.left, ty - 0.145, line.right, line.top)
+            cut_array(drawing, VIA2, line.left + 0.05, ty - 0.15, line.right - 0.05, ty + 0.15)
+            ends[net].append((line.left + line.right) / 2)
+    x1, x2 = stripe_tb
+    box(METAL3, x1, track_y["TB"] - STAGE_TRACK_HALF, x2, vss_bus[0])
+    ends["TB"].append((x1 + x2) / 2)
+
+    # decoupling: two rows of cap_cmim under the small devices, bottom plates on VSS
+    upper_bottom = lowest - 12.0 - max(size for _, size, _, _ in STAGE_CAPS_UPPER)
+    lower_bottom = upper_bottom - 7.0 - max(size for _, size, _, _ in STAGE_CAPS_LOWER)
+    drops = []
+    plates = []
+    for groups, bottom in ((STAGE_CAPS_UPPER, upper_bottom), (STAGE_CAPS_LOWER, lower_bottom)):
+        span = sum(size * units for _, size, units, _ in groups)
+        span += STAGE_CAP_GAP * (sum(units for _, _, units, _ in groups) - 1)
+        cx = -span / 2
+        row = []
+        for net, size, units, tab in groups:
+            tab_x = cx + tab
+            for unit in range(units):
+                drawing.pcell("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, cx, bottom)
+                if unit:
+                    box(TOP_METAL1, cx - STAGE_CAP_GAP - 2.0, bottom + 2.0, cx + 2.0, bottom + size - 2.0)
+                row.append((cx, bottom, size))
+                cx += size + STAGE_CAP_GAP
+            pad = (bottom + size + 1.4, bottom + size + 3.8)
+            box(TOP_METAL1, tab_x - 1.6, bottom + size - 2.0, tab_x + 1.6, pad[1] + 0.4)
+            box(METAL5, tab_x - 1.2, pad[0], tab_x + 1.2, pad[1])
+            cut_array(drawing, TOP_VIA1, tab_x - 1.1, pad[0] + 0.1, tab_x + 1.1, pad[1] - 0.1,
+                      TOP_VIA1_SIZE, TOP_VIA1_SPACE, TOP_VIA1_SPACE)
+            cut_array(drawing, VIA4, tab_x - 0.45, pad[0] + 0.1, tab_x + 0.45, pad[1] - 0.1)
+            drops.append((net, tab_x, pad[0]))
+        plates.append(row)
+    columns = sorted([0.0] + [tab_x for _, tab_x, _ in drops])
+    if min(b - a for a, b in zip(columns, columns[1:])) < 3.0:
+        raise RuntimeError("two drops from the capacitors are too close")
+
+    # plates joined in Metal5 beside each other and across the rows, away from the tabs
+    upper, lower = plates
+    for row in plates:
+        for (ax, ay, asize), (bx, by, bsize) in zip(row, row[1:]):
+            box(METAL5, ax + asize, by + 1.0, bx, by + min(asize, bsize) - 1.0)
+    for ax, ay, asize in lower:
+        box(METAL5, ax + asize - 4.0, ay + asize, ax + asize - 1.0, upper_bottom)
+    box(METAL5, -1.5, upper_bottom + 1.0, 1.5, upper_bottom + 9.0)
+    cut_array(drawing, VIA4, -0.45, upper_bottom + 1.2, 0.45, upper_bottom + 8.8)
+    box(METAL4, -0.5, upper_bottom + 1.0, 0.5, vss_bus[1] - 0.2)
+    box(METAL3, -0.6, vss_bus[0] + 0.2, 0.6, vss_bus[1] - 0.2)
+    cut_array(drawing, VIA3, -0.45, vss_bus[0] + 0.3, 0.45, vss_bus[1] - 0.3)
+    cut_array(drawing, VIA2, -0.45, vss_bus[0] + 0.3, 0.45, vss_bus[1] - 0.3)
+
+    # drops up to the tracks in Metal4
+    for net, tab_x, y in drops:
+        ty = track_y[net]
+        box(METAL4, tab_x - 0.5, y, tab_x + 0.5, ty + STAGE_TRACK_HALF)
+        cut_array(drawing, VIA3, tab_x - 0.45, ty - 0.15, tab_x + 0.45, ty + 0.15)
+        ends[net].append(tab_x)
+
+    # tracks, with the ports among them
+    for net in STAGE_TRACKS:
+        if not ends[net]:
+            raise RuntimeError(f"track {net} has no pins")
+        ty = track_y[net]
+        track = box(METAL3, min(ends[net]) - 0.6, ty - STAGE_TRACK_HALF, max(ends[net]) + 0.6, ty + STAGE_TRACK_HALF)
+        if net in STAGE_TRACK_PORTS:
+            drawing.port(METAL3, net, track)
+    return top
+
+
 def load_pcells():
     pdk = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
     sys.path[:0] = [str(pdk), str(pdk / "pycell4klayout-api" / "source" / "python")]
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
-def save_png(layout, cell, path):
+def save_png(layout, cell, path, size=(1600, 600)):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")))
@@ -324,13 +753,14 @@ def save_png(layout, cell, path):
     view.active_cellview().cell = cell
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 1600, 600)
+    view.save_image(str(path), *size)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", type=Path, help="folder for the GDS files")
     parser.add_argument("--png", type=Path, help="also write a picture of almond_preamp2")
+    parser.add_argument("--output-stage-png", type=Path, help="also write a picture of almond_output_stage")
     args = parser.parse_args()
 
     # The PCell library writes its preprocessed modules under fixed names in the temporary folder, where
@@ -339,14 +769,15 @@ def main():
     tempfile.tempdir = tempfile.mkdtemp(prefix="pcells.", dir=args.out)
     load_pcells()
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_preamp2(layout)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(args.out / f"{cell.name}.gds"), options)
-    if args.png:
-        save_png(layout, cell, args.png)
+    for draw, png, size in ((draw_preamp2, args.png, (1600, 600)), (draw_output_stage, args.output_stage_png, (1100, 1200))):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(args.out / f"{cell.name}.gds"), options)
+        if png:
+            save_png(layout, cell, png, size)
     os.rmdir(tempfile.tempdir)
 
 
