@@ -232,3 +232,13 @@ fringe capacitance, since the extraction is meant to supply it. In a small deck 
 VCSEL-side device at the gate 1.87 V, source 0.79 V and drain 1.5 V, the drain-to-gate transcapacitance was 170 fF
 as one 12-finger device and 96 fF as twelve fingers written as extracted, and the gate capacitance 220 fF against
 206 fF.
+
+The extracted netlist renumbers the devices, so a bench can no longer read one of the stage's devices by its
+schematic name. ``benches/full_switch.sp`` does (``@n.xdut.xout.xmp`` and ``@n.xdut.xout.xmtc`` for V_DS and
+V_DSsat) and stops with "no such device" on the extracted stage. Node voltages such as ``v(xdut.xout.tail)`` and
+``v(xdut.xout.tb)`` keep their names and still work.
+
+Magic also writes every finger as a device, so the stage grows from 43 devices to about 900 in the extracted
+netlist. The transient benches hardly notice (the link bench took about 7 minutes either way), but the trim
+bench's DC sweep of the 32 codes at both polarities, which starts every point with dynamic gmin stepping, took
+1089 s at tt, 4 mA on its own, where the whole schematic trim run took 3.5 minutes.
