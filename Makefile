@@ -8,7 +8,7 @@ COSIM_LIB := $(BUILD)/almond_cal_cosim.so
 COSIM_SOURCES := rtl/almond_cal_cosim.sv rtl/almond_cal.sv
 COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim --CFLAGS -fpic
 
-LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds
+LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
 .PHONY: all clean crossings device layout layout-figure mismatch test
 
@@ -37,7 +37,7 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/almond_layout.py
 	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds
 
-# picture of doc/layout.rst, committed
+# pictures of doc/layout.rst, committed
 layout-figure:
 	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds --png doc
 
