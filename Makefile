@@ -10,9 +10,9 @@ COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim -
 
 LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
-.PHONY: all clean crossings device layout layout-figure mismatch test
+.PHONY: all clean crossings device layout layout-figure merged mismatch test
 
-all: $(COSIM_LIB) layout
+all: $(COSIM_LIB) layout merged
 
 # We follow the steps of ngspice's vlnggen script here, because it names its
 # output only after a .v source and would write it to the working directory.
@@ -37,6 +37,13 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/almond_layout.py
 	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds
 
+# Magic's netlists of the drawn cells with their fingers joined, which the main configuration simulates.
+# Each cell is extracted through its own configuration, since the main one names the joined netlist.
+DRAWN := almond_preamp2 almond_replica almond_output_stage
+merged: $(LAYOUT_GDS)
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
+
 # pictures of doc/layout.rst, committed
 layout-figure:
 	$(PYTHON_EXE) layout/almond_layout.py $(BUILD)/gds --png doc
@@ -60,4 +67,4 @@ test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device $(BUILD)/gds
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device $(BUILD)/gds $(BUILD)/extracted $(BUILD)/merged

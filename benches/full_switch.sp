@@ -29,6 +29,17 @@ rclk cmp_clk 0 1k
 
 xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
 
+* bench copies of one segment's VCSEL-side device and tail cascode at their node voltages, without mismatch,
+* because the drawn stage's devices carry the extractor's names
+eond ond 0 outp 0 1
+eong ong 0 xdut.g_p 0 1
+eons ons 0 xdut.xout.tail 0 1
+xon ond ong ons 0 sg13_hv_nmos w=126u l=0.45u ng=12 mm_ok=0 as=27.09p ad=23.94p ps=152.16u pd=130.56u
+ecasd casd 0 xdut.xout.tail 0 1
+ecasg casg 0 xdut.xout.vtb 0 1
+ecass cass 0 xdut.xout.tb 0 1
+xcas casd casg cass 0 sg13_hv_nmos w=400u l=0.45u ng=100 mm_ok=0 as=77.2p ad=76p ps=446.6u pd=438u
+
 .control
 set num_threads=1
 
@@ -36,8 +47,8 @@ set num_threads=1
 op
 let dummy_share_pct = 100 * i(vsensen) / v(imod_value)
 let vcsel_share_pct = 100 * i(vsensep) / v(imod_value)
-let on_vds = @n.xdut.xout.xmp.nsg13_hv_nmos[vds]
-let on_vdsat = @n.xdut.xout.xmp.nsg13_hv_nmos[vdss]
+let on_vds = @n.xon.nsg13_hv_nmos[vds]
+let on_vdsat = @n.xon.nsg13_hv_nmos[vdss]
 let on_margin_mv = 1000 * (on_vds - on_vdsat)
 let tail = i(vsensep) + i(vsensen)
 let tail_error_pct = 100 * (tail / v(imod_value) - 1)
@@ -68,7 +79,7 @@ op
 let tail = i(vsensep) + i(vsensen)
 let balance_tail_error_pct = 100 * (tail / v(imod_value) - 1)
 let balance_tail_v = v(xdut.xout.tail)
-let cascode_margin_mv = 1000 * (@n.xdut.xout.xmtc.nsg13_hv_nmos[vds] - @n.xdut.xout.xmtc.nsg13_hv_nmos[vdss])
+let cascode_margin_mv = 1000 * (@n.xcas.nsg13_hv_nmos[vds] - @n.xcas.nsg13_hv_nmos[vdss])
 echo "balance_tail_error_pct = $&balance_tail_error_pct"
 echo "balance_tail_v = $&balance_tail_v"
 echo "balance_cascode_margin_mv = $&cascode_margin_mv"

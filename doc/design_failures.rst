@@ -321,3 +321,12 @@ The output_tail bench's operating point took about 3 minutes of dynamic gmin ste
 against 3 s at tt and ss_hot, so one run of the stage's configuration took 13 minutes on two cores. A
 .nodeset near the balance point (IMSET, VTC, VTB, TB, TR, the servo's nodes and TAIL) brought the ss_cold run at
 40 uA, range 0 to 2.6 s with the same result (tail error +0.306%).
+
+Trim bench six times slower on the drawn stage
+----------------------------------------------
+Magic writes every finger as a device of its own, so the extracted output stage has 905 devices against the
+schematic's 43, and each point of the trim bench's 64-point DC sweep needs gmin stepping, because every code flips
+the trim pins' level shifters. The sweep alone took 1089 s at tt, 4 mA, against about 200 s for the whole bench on
+the schematic. The main configuration now simulates Magic's netlists with their fingers joined back into devices
+by ``layout/merge_fingers.py`` (``make merged``), which keeps every wiring capacitor, and signoff checks that
+netlist against the schematic and against Magic's capacitance.

@@ -6,6 +6,11 @@ The drawn blocks come from one KLayout script, ``layout/almond_layout.py``, whic
 with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. It draws ``almond_preamp2``, ``almond_replica``
 and ``almond_output_stage``, and ``make layout-figure`` writes a picture of each to ``doc``.
 
+The main configuration simulates the drawn cells as Magic extracts them, with one change: ``make merged`` joins
+the fingers that Magic writes as separate devices back into multi-finger devices (``layout/merge_fingers.py``),
+as LVS joins them, and keeps every wiring capacitor. The joined netlists go to ``build/merged`` and are named in
+``signoff/almond.toml`` by each cell's ``extracted`` key.
+
 .. image:: almond_preamp2.png
    :alt: almond_preamp2 as drawn, resistor row on top, pair and replica below it, tail slaves at the bottom
 
