@@ -85,8 +85,9 @@ xcbg2 IMSET VSS cap_cmim w=57.7u l=57.7u
 xcbt2 VTB VSS cap_cmim w=57.7u l=57.7u
 xcbt3 VTB VSS cap_cmim w=57.7u l=57.7u
 xcbt1 VTB1 VSS cap_cmim w=57.7u l=57.7u
-xcso1 SERVO_OUT VSS cap_cmim w=57.7u l=57.7u
-xcso2 SERVO_OUT VSS cap_cmim w=57.7u l=57.7u
+* One square on the servo's output. With two, the servo slewed at 0.4 V/us after power-up and the start-up at
+* ss_hot, 12 mA took 4.8 us.
+xcso SERVO_OUT VSS cap_cmim w=57.7u l=57.7u
 xcbc VTC VSS cap_cmim w=25.8u l=25.8u
 
 .ends almond_output_stage

@@ -330,3 +330,10 @@ the trim pins' level shifters. The sweep alone took 1089 s at tt, 4 mA, against 
 the schematic. The main configuration now simulates Magic's netlists with their fingers joined back into devices
 by ``layout/merge_fingers.py`` (``make merged``), which keeps every wiring capacitor, and signoff checks that
 netlist against the schematic and against Magic's capacitance.
+
+Start-up held by the servo's slew
+---------------------------------
+At ss_hot, 12 mA the start-up bench settled in 4.76 us against the 5 us limit, and six mismatch samples reached
+4.94 us. Until about 4.8 us the start-up follower held VTC a threshold below VTB while the servo's output climbed at
+about 0.4 V/us into its two 57.7u squares. With one square the start-up takes 2.88 us there (startup bench,
+schematic), and the servo's phase margin falls from 87 to 84 degrees.

@@ -542,7 +542,7 @@ STAGE_SMALL_DEVICES = [
 # left edge. Units of one net sit side by side with their top plates joined. The tabs are staggered so that no
 # two drops share a column.
 STAGE_CAPS_UPPER = [("VTB", 57.7, 2, 20.0), ("IMSET", 57.7, 2, 95.0)]
-STAGE_CAPS_LOWER = [("SERVO_OUT", 57.7, 2, 10.0), ("VTC", 25.8, 1, 12.9), ("VTB1", 57.7, 1, 40.0)]
+STAGE_CAPS_LOWER = [("SERVO_OUT", 57.7, 1, 10.0), ("VTC", 25.8, 1, 18.0), ("VTB1", 57.7, 1, 40.0)]
 STAGE_CAP_GAP = 3.0
 
 # Channel tracks from the top; TB first, so the tail bottom's stripe joins it without a crossing.
