@@ -223,6 +223,63 @@ Two cases came from a second reading of the plan against the specification, with
      - replica_drain, threshold_drain, drain_loop, diode_loop
      - Corner run: drains within 15.8 mV at 3.0 and 3.6 V
 
+Review of the changes against the plan
+--------------------------------------
+
+The four changes that move the architecture (listed at the end of this page) were read once more by a reviewer
+with no part in them, by hand and with short schematic runs of the reviewer's own decks (range forced against
+I_M, and every servo, sense and replica device's V_DS - V_DSsat).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Start-up at ss_hot, 12 mA took 4.76 us against 5 us, and up to 4.94 us in six mismatch samples, because the
+       servo's output slewed at 0.4 V/us into its capacitor
+     - major
+     - Half the capacitor on the servo's output (Design failures, "Start-up held by the servo's slew")
+     - startup at every corner: 2.88 us at ss_hot, 12 mA on the schematic
+   * - S2
+     - The smallest overdrive lies at the bottom of range 1 (6.6 mA: 308 mV at tt against 339 mV at 4 mA), where no
+       row runs and an error in mV weighs about 10% more in LSB
+     - major
+     - None yet. The reviewer's trim runs there gave code errors of 0 (6.5 mA) and 1 LSB (6.6 mA) at ss_hot. The
+       mismatch row at 6.6 mA was not run
+     - signoff/pending (trim_code_mismatch)
+   * - S3
+     - A RANGE code that does not fit I_M goes unnoticed: 12 mA on code 0 puts 5.8% of I_M in the dummy at ss_hot
+     - minor
+     - The cost of a wrong code is stated with the ports in the README
+     - full_switch with the code forced (the reviewer's run)
+   * - S4
+     - The dummy's DC share also misses at the top of range 2 (3.04% at 10.5 mA, ss_hot) and reaches 3.62% in six
+       mismatch samples at 12 mA
+     - minor
+     - The same open item as R18
+     - signoff/pending (dummy_share_dc)
+   * - S5
+     - I_M carries a gain error of -1.0 to +2.4% over six samples (1.3% sigma), mostly from the 18u by 0.5u
+       reference units
+     - minor
+     - Stated with IMSET in the README (about 4% at 3 sigma)
+     - full_switch's tail_error_pct under mismatch (the reviewer's run)
+   * - S6
+     - The README named M_REP's current as I_M/20
+     - minor
+     - Corrected: I_M/12 with one segment, I_M/24 with two
+     - none needed
+
+Checked and sound in the same reading: the servo's phase margin at the range edges and over six samples (86.8 to
+87.6 degrees), every servo and sense device saturated (least margin 81 mV, the drain amplifier's output PMOS at
+ss_cold, 3.6 V, 6.5 mA), the level shifters at DVDD 1.08 V against VDD 3.0 and 3.6 V, the idle segment's tail
+(held at OUT_P through the idle device, 2.4 fA in its cascode), and the replica's drains at the range edges.
+
 Corners
 -------
 
