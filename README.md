@@ -53,6 +53,11 @@ ss_hot, and 4 mA on code 1 or 3 about 3.7% in the off side (full_switch bench at
 M_REP runs at a twelfth of one segment's tail copy, so at I_M/12 with one segment and I_M/24 with two, which keeps
 it at the VCSEL-side device's current density in every range.
 
+The port ranges were run at their edges at tt only (link bench, schematic). DIN at 0.3 V gives crossings of 49.8%
+(4 mA) and 48.0% (12 mA), and at 2 V 48.1% and 46.5%. The last is inside the crossing limits but below the 47% that
+the schematic keeps for extraction, and the DIN edges at the other corners have not been run. Both stay in
+signoff/pending.
+
 Reset of almond_cal must stay asserted until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and
 RANGE already applied, because the search judges its upper bits against the rail, the loops and the bias. A change
 of IMSET or RANGE needs a new calibration.
