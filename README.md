@@ -55,7 +55,7 @@ it at the VCSEL-side device's current density in every range.
 
 The port ranges were run at their edges at tt only (link bench, schematic). DIN at 0.3 V gives crossings of 49.8%
 (4 mA) and 48.0% (12 mA), and at 2 V 48.1% and 46.5%. The last is inside the crossing limits but below the 47% that
-the schematic keeps for extraction, and the DIN edges at the other corners have not been run. Both stay in
+the schematic keeps for extraction, and the DIN edges at the other corners have not been run. Both points stay in
 signoff/pending.
 
 Reset of almond_cal must stay asserted until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and
