@@ -84,7 +84,7 @@ In CI a link run's analysis takes 66 to 85 s of one core (design review, CPU tim
 ## Use
 
 The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Python 3.11 with numpy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a run whose
+the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
 last line reads `SIGNOFF PASS` is signed off.
 
 Run the link bench at the typical corner:
@@ -95,6 +95,11 @@ Run the tests:
 
     make test
 
+`make` also draws almond_preamp2, almond_replica and almond_output_stage (`build/gds`) and writes the netlists that
+the main configuration simulates for them (`build/merged`). `make mismatch` runs 30 mismatch samples of the trim
+and link benches and `make crossings` each block's bench at the crossings of the ranges, both outside CI
+(doc/mismatch.rst, doc/crossings.rst).
+
 `.ci/run` builds everything, runs the tests and `signoff run` on each configuration in signoff/, and prints
 signoff/pending, the list of what is not met or not built yet.
 
@@ -104,8 +109,9 @@ signoff/pending, the list of what is not met or not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and almond_top.sp, which joins them |
 | rtl/ | almond_cal, the calibration logic, and its d_cosim wrapper |
-| benches/ | the sign-off benches (link, trim, comparator, rail_loop, current_loop, startup), the device bench and the PRBS7 source |
-| almond/ | the eye measurement used by the link bench |
-| tests/ | pytest tests of the eye measurement and of the logic through d_cosim |
-| doc/ | device figures, design review, design failures, comparator notes |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| benches/ | the sign-off benches (link, trim, loops, start-up, bias, comparator and the drawn cells' own), the device bench and the PRBS7 source |
+| layout/ | the KLayout script that draws the three drawn cells, and the finger-joining step for their netlists |
+| almond/ | the eye and trim measurements used by the link and trim benches |
+| tests/ | pytest tests of the measurements and of the logic through d_cosim, and the planted faults |
+| doc/ | design review, design failures, layout, range crossings, mismatch, device figures, comparator and logic notes |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
