@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -959,7 +960,7 @@ def main():
         layout.write(str(args.out / f"{cell.name}.gds"), options)
         if args.png:
             save_png(layout, cell, args.png / f"{cell.name}.png", figure_sizes[cell.name])
-    os.rmdir(tempfile.tempdir)
+    shutil.rmtree(tempfile.tempdir)
 
 if __name__ == "__main__":
     main()
