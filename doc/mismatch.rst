@@ -43,5 +43,5 @@ ended 2 LSB above the best one and the replica read V_OV 2.4% high. At 12 mA the
 
 The trim code misses in 9 of 60 cases. Its spread comes from several devices at once: in the worst of the first six
 samples the replica read V_OV 2.9% high and the swing replica read PRE2's swing 7 mV low (Design review,
-Mismatch). Doubling M_REP did not change that sample, so the remedy is larger devices in M_TH's bias, the swing
-replica and the comparator as well, which is listed in signoff/pending with the three attempts so far.
+Mismatch). Doubling M_REP did not change that sample, so less sigma is needed from several devices at once and not from
+M_REP alone. The row is listed in signoff/pending with the three attempts so far.
