@@ -64,22 +64,33 @@ of IMSET or RANGE needs a new calibration.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and from `signoff sim signoff/almond.toml link trim
---corner tt --samples 0`, which runs each bench at the typical corner (3.3 V, 27 C) at 4 and 12 mA. The corners and
-mismatch are in the design review's corner run and in the output of CI.
+The figures below come from the CI run of commit 037c229 (`.ci/run` in a clean clone with an empty HOME, which took
+1156 s on 8 cores). The three drawn cells (almond_preamp2, almond_replica and almond_output_stage) were simulated as
+extracted, with their fingers joined, and the other blocks from their schematics. Each figure is the worst over the
+locked corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the
+row names a corner.
 
-| Row | Limit | 4 mA | 12 mA |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| Eye height, share of I_M | 70% or more | 91.9% | 91.1% |
-| Eye crossing | 45 to 55% | 45.9% | 50.3% |
-| 20-80% rise / fall | 250 ps or less at 12 mA | 96 / 141 ps | 129 / 157 ps |
-| Calibration, cycles of 10 MHz from reset release | 40 or fewer | 32 | 32 |
-| Final code against the 32-code sweep's best | 2 LSB or less | 0 (code 13) | 0 (code 15) |
-| Supply current excluding I_M | 18 mA or less at 12 mA | 8.0 mA | 11.1 mA |
-| Off-side current, share of I_M (the row is at ss_cold) | 2% or less at 4 mA | 2.02% | 1.99% |
+| Eye crossing | 45 to 55% | 47.9 to 50.7% | 47.9% at tt and ss_hot, 12 mA |
+| Eye crossing, six mismatch samples | 45 to 55% | 45.5 to 54.2% | tt, 12 mA, sample 1 |
+| 20-80% rise / fall at 12 mA | 250 ps or less | 168 / 176 ps | ss_hot |
+| Eye height, share of I_M | 70% or more | 95.1% | ss_hot, 4 mA |
+| Off-side current at ss_cold, 4 mA | 2% or less | 0.96% | |
+| Off-side current, every corner (project's own) | 3% or less | 2.72% | ss_hot, 12 mA |
+| Calibration, cycles of 10 MHz | 40 or fewer | 32 | everywhere |
+| Final code against the 32-code sweep's best | 2 LSB or less | 1 LSB | |
+| The same, six mismatch samples | 2 LSB or less | 3 LSB, 2 of 12 outside | tt, 4 mA, not met |
+| Supply current excluding I_M at tt, 12 mA | 18 mA or less | 11.2 mA | |
+| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.56 mV | tt |
+| Start-up after VDD reaches 90% | 5 us or less | 2.88 us | ss_hot, 12 mA |
+| Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 86.5, 72.5, 87.7, 60.0, 83.2 | |
+| Code shift when calibrated on a ramping supply (project's own) | 1 LSB or less | 0 | |
 
-In CI a link run's analysis takes 66 to 85 s of one core (design review, CPU time of each bench), and the whole of
-`.ci/run` took 9.4 minutes on 8 cores.
+The rows still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
+dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model, the logic's own benches and
+its flow, which are not built yet. The corner, crossing and mismatch runs behind the design are in
+doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
 
