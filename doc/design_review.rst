@@ -139,6 +139,8 @@ Review of the first cut as built
      - One segment active at 4 mA halves the tail capacitance, and the layout keeps TAIL short
      - crossing and crossing_mismatch, on the extracted core in CI
      - Schematic: 47.6 to 50.2% in the tt and corner runs. Six samples: 45.6 to 52.8%, three of twelve below 47%
+       on the schematic. Extracted (CI run of commit 037c229): 47.9 to 50.7% at the corners, 45.5 to 54.2% over
+       the six samples
    * - R16
      - Calibration released at 90% of VDD judged its upper bits on a moving rail
      - major
@@ -325,7 +327,8 @@ Schematic, tt run and corner run (the link at ss_hot, 8 mA from the rerun with I
      - 3.08 / 4.76
      - 1.28 / 1.44
 
-At 8 mA the trim code error is 0 or +1 LSB as well. The supply current at tt, 12 mA is 11.2 mA (limit 18 mA).
+With the drawn cells extracted, the CI run of commit 037c229 gives crossings of 47.9 to 50.7% at these corners
+and both currents, and rise and fall at 12 mA of 168 and 176 ps at ss_hot (README, Results). At 8 mA the trim code error is 0 or +1 LSB as well. The supply current at tt, 12 mA is 11.2 mA (limit 18 mA).
 The slowest start-up (ss_hot, 12 mA) is set by the tail servo's output, 4.76 us against the 5 us limit.
 
 Mismatch
