@@ -73,7 +73,7 @@ xmss VTC VBN VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * start-up clamp
 * With VTC low the replica's tail copy is off, RAIL and the tail stay off, and TB = TR = 0 satisfies the
 * servo, which the operating point found at ss_cold. IMSET then rises and lifts VTB, and this follower pulls
-* VTC up from it. In operation VTB sits within 0.1 V of VTC and the follower is off.
+* VTC up from it. In operation VTB sits at most 0.3 V above VTC, well below a threshold, so the follower is off.
 xmcl VDD VTB VTC VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gate line decoupling

@@ -264,8 +264,8 @@ Servo start-up with VTC low
 With the servo's tail on the IMSET line, a start with VTC low let IMSET rise without bound while the servo held
 VTC low. With VTC low the replica's tail copy is off as well, RAIL and the tail stay off, and TB = TR = 0
 satisfies the servo, which the operating point found at ss_cold. The servo now runs from IBIAS, and a 1u/1u
-follower from the tail cascode's gate VTB pulls VTC up once IMSET lifts VTB. In operation VTB sits within 0.1 V
-of VTC and the follower is off. The start-up bench watches VTC and settles within 2.4 us at tt, 12 mA.
+follower from the tail cascode's gate VTB pulls VTC up once IMSET lifts VTB. In operation VTB sits at most 0.3 V
+above VTC and the follower is off. The start-up bench watches VTC and settles within 2.4 us at tt, 12 mA.
 
 Link run stopped at IBIAS
 -------------------------
