@@ -228,8 +228,8 @@ Two cases came from a second reading of the plan against the specification, with
 Review of the changes against the plan
 --------------------------------------
 
-The four changes that move the architecture (listed at the end of this page) were read once more by a reviewer
-with no part in them, by hand and with short schematic runs of the reviewer's own decks (range forced against
+The four changes that move the architecture (listed at the end of this page) were read once more in a review that had
+no part in them, by hand and with short schematic runs of the review's own decks (range forced against
 I_M, and every servo, sense and replica device's V_DS - V_DSsat).
 
 .. list-table::
@@ -251,14 +251,14 @@ I_M, and every servo, sense and replica device's V_DS - V_DSsat).
      - The smallest overdrive lies at the bottom of range 1 (6.6 mA: 308 mV at tt against 339 mV at 4 mA), where no
        row runs and an error in mV weighs about 10% more in LSB
      - major
-     - None yet. The reviewer's trim runs there gave code errors of 0 (6.5 mA) and 1 LSB (6.6 mA) at ss_hot. The
+     - None yet. The review's trim runs there gave code errors of 0 (6.5 mA) and 1 LSB (6.6 mA) at ss_hot. The
        mismatch row at 6.6 mA was not run
      - signoff/pending (trim_code_mismatch)
    * - S3
      - A RANGE code that does not fit I_M goes unnoticed: 12 mA on code 0 puts 5.8% of I_M in the dummy at ss_hot
      - minor
      - The cost of a wrong code is stated with the ports in the README
-     - full_switch with the code forced (the reviewer's run)
+     - full_switch with the code forced (the review's run)
    * - S4
      - The dummy's DC share also misses at the top of range 2 (3.04% at 10.5 mA, ss_hot) and reaches 3.62% in six
        mismatch samples at 12 mA
@@ -270,7 +270,7 @@ I_M, and every servo, sense and replica device's V_DS - V_DSsat).
        reference units
      - minor
      - Stated with IMSET in the README (about 4% at 3 sigma)
-     - full_switch's tail_error_pct under mismatch (the reviewer's run)
+     - full_switch's tail_error_pct under mismatch (the review's run)
    * - S6
      - The README named M_REP's current as I_M/20
      - minor
