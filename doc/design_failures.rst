@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a fault met while building the first cut, with what showed it, its cause and the fix. Figures
-are from schematic runs at the typical corner (tt, 3.3 V, 27 C) unless an entry says otherwise, made by hand
-with the deck named in the entry.
+Each entry is a fault met while building the design, with what showed it, its cause and the fix. Figures are
+from schematic runs at the typical corner (tt, 3.3 V, 27 C) unless an entry says otherwise, made outside CI with
+the deck named in the entry.
 
 Rail stuck at 1.6 V
 -------------------

@@ -229,7 +229,7 @@ Review of the changes against the plan
 --------------------------------------
 
 The four changes that move the architecture (listed at the end of this page) were read once more in a review that had
-no part in them, by hand and with short schematic runs of the review's own decks (range forced against
+no part in them, by calculation and with short schematic runs of the review's own decks (range forced against
 I_M, and every servo, sense and replica device's V_DS - V_DSsat).
 
 .. list-table::

@@ -115,7 +115,7 @@ I_M       Crossing              Rise                  Fall                  Fina
 ========= ===================== ===================== ===================== =====================
 
 At ff_cold, 4 mA the crossing went from 46.1% to 45.7%. We looked for the cause of the 0.3 point drop by rerunning
-the ff_cold deck by hand with groups of PRE2's extracted capacitances removed. Taking out TAIL's, the gate lines' or the
+the ff_cold deck outside signoff with groups of PRE2's extracted capacitances removed. Taking out TAIL's, the gate lines' or the
 inputs' each lowered the crossing by another 0.1 to 0.3 points, so no single group of wiring accounts for it, and
 it is of the size that small changes in PRE2 give this eye.
 
@@ -256,7 +256,7 @@ rep_current_error_pct is 0.295%.
 The extracted netlist has one device for every finger (85 against the schematic's 7), which doubles the time of the
 trim bench's 32-code sweep. At tt, 4 mA the whole bench took 375 s of CPU time as extracted and 125 s on the
 schematic, and with only almond_preamp2 extracted it took 211 s. The 12 mA and ss_hot runs took 332 and 330 s as
-extracted, against 124 and 111 s on the schematic. Rerun by hand on an earlier placement with the same devices, the
+extracted, against 124 and 111 s on the schematic. Rerun outside signoff on an earlier placement with the same devices, the
 sweep at tt, 4 mA took 329 s as extracted, 324 s without the two dummies, and 151 s with the fingers merged back into
 the schematic's devices and Magic's capacitors kept.
 
@@ -374,7 +374,7 @@ I_M       Crossing              Rise                  Fall                  Off-
 The extracted stage gives crossings 0.6 to 0.9 points higher and edges 5 to 10 ps faster, although TAIL carries
 94 fF of wiring against the 40 fF that the schematic assumed. The devices account for it. Magic writes every finger
 as a device of its own with ``pre_layout=0``, with which the kit's model drops its own allowance for overlap and
-fringe capacitance, since the extraction is meant to supply it. In a small deck run by hand at tt, with one 126u
+fringe capacitance, since the extraction is meant to supply it. In a small deck run outside signoff at tt, with one 126u
 VCSEL-side device at the gate 1.87 V, source 0.79 V and drain 1.5 V, the drain-to-gate transcapacitance was 170 fF
 as one 12-finger device and 96 fF as twelve fingers written as extracted, and the gate capacitance 220 fF against
 206 fF.
