@@ -99,25 +99,25 @@ class Drawing:
 
 
 class Mos:
-    """One nmosHV PCell with its Activ's lower left corner at (x, y).
+    """One nmosHV or pmosHV PCell with its Activ's lower left corner at (x, y).
 
     Strip k is the k-th source or drain contact column from the PCell's own left end, which a
     mirrored device puts on the right.
     """
 
-    def __init__(self, drawing, fingers, finger_w, length, x, y, mirror=False):
+    def __init__(self, drawing, fingers, finger_w, length, x, y, mirror=False, kind="nmosHV"):
         self.fingers, self.finger_w, self.length = fingers, finger_w, length
         self.pitch = length + STRIP_PITCH_EXTRA
         self.width = fingers * self.pitch + 0.3
         self.x1, self.y1 = x, y
         self.x2, self.y2 = x + self.width, y + finger_w
         params = {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}
-        cell = drawing.layout.create_cell("nmosHV", "SG13_dev", params)
+        cell = drawing.layout.create_cell(kind, "SG13_dev", params)
         activ = db.DBox()
         for shape in cell.shapes(drawing.layout.layer(*ACTIV)).each():
             activ += shape.dbox
         if abs(activ.width() - self.width) > 1e-3 or abs(activ.height() - finger_w) > 1e-3:
-            raise RuntimeError(f"nmosHV {params} is not the expected {self.width:.3f} x {finger_w} um")
+            raise RuntimeError(f"{kind} {params} is not the expected {self.width:.3f} x {finger_w} um")
         # a mirror about the x axis turned by 180 degrees flips the device left to right
         trans = db.DCplxTrans(1, 180, True, x + self.width, y) if mirror else db.DCplxTrans(x, y)
         drawing.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
@@ -335,19 +335,6 @@ NWELL = (31, 0)
 REPLICA_FIGURE_SIZE = (760, 1200)
 
 
-class Pmos(Mos):
-    """One pmosHV PCell with its Activ's lower left corner at (x, y)."""
-
-    def __init__(self, drawing, fingers, finger_w, length, x, y):
-        self.fingers, self.finger_w, self.length = fingers, finger_w, length
-        self.pitch = length + STRIP_PITCH_EXTRA
-        self.width = fingers * self.pitch + 0.3
-        self.x1, self.y1 = x, y
-        self.x2, self.y2 = x + self.width, y + finger_w
-        self.mirror = False
-        drawing.pcell("pmosHV", {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, y)
-
-
 def zone_strap(drawing, xs, y1, y2, x1, x2):
     """Metal2 strap from x1 to x2 over the strips at xs, with vias between y1 and y2."""
     for x in xs:
@@ -449,7 +436,7 @@ def draw_replica(layout):
     drawing.port(METAL1, "VCG", gate_bar(drawing, cascode))
 
     # M_TH's PMOS source right of the row, in an n-well with its tie
-    source = Pmos(drawing, 1, SOURCE_W, SOURCE_L, right_dummy.x2 + 1.37, row_y + (TH_FINGER_W - SOURCE_W) / 2)
+    source = Mos(drawing, 1, SOURCE_W, SOURCE_L, right_dummy.x2 + 1.37, row_y + (TH_FINGER_W - SOURCE_W) / 2, kind="pmosHV")
     drawing.port(METAL1, "VPTH", gate_bar(drawing, source))
     tie_x = source.x2 + 1.12
     drawing.pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{SOURCE_W:g}u"}, tie_x, source.y1)
@@ -571,27 +558,6 @@ STAGE_TRACK_PITCH = 0.8
 STAGE_TRACK_HALF = 0.2
 
 
-class Transistor(Mos):
-    """An nmosHV or pmosHV PCell, placed and addressed like Mos."""
-
-    def __init__(self, drawing, kind, fingers, finger_w, length, x, y, mirror=False):
-        self.fingers, self.finger_w, self.length = fingers, finger_w, length
-        self.pitch = length + STRIP_PITCH_EXTRA
-        self.width = fingers * self.pitch + 0.3
-        self.x1, self.y1 = x, y
-        self.x2, self.y2 = x + self.width, y + finger_w
-        params = {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)}
-        cell = drawing.layout.create_cell(kind, "SG13_dev", params)
-        activ = db.DBox()
-        for shape in cell.shapes(drawing.layout.layer(*ACTIV)).each():
-            activ += shape.dbox
-        if abs(activ.width() - self.width) > 1e-3 or abs(activ.height() - finger_w) > 1e-3:
-            raise RuntimeError(f"{kind} {params} is not the expected {self.width:.3f} x {finger_w} um")
-        trans = db.DCplxTrans(1, 180, True, x + self.width, y) if mirror else db.DCplxTrans(x, y)
-        drawing.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
-        self.mirror = mirror
-
-
 def cut_array(drawing, layer, x1, y1, x2, y2, size=VIA_SIZE, space=VIA_SPACE, array_space=VIA_SPACE_ARRAY):
     """Cuts of one via layer filling a box, centred in it; nothing if the box is too small."""
     def count(length, gap):
@@ -674,7 +640,7 @@ def draw_output_stage(layout):
 
         def place(kind, fingers, finger_w, length, centre, y):
             width = fingers * (length + STRIP_PITCH_EXTRA) + 0.3
-            return Transistor(drawing, kind, fingers, finger_w, length, side * centre - width / 2, y, mirror=side < 0)
+            return Mos(drawing, fingers, finger_w, length, side * centre - width / 2, y, mirror=side < 0, kind=kind)
 
         centre = side * centre_u
 
@@ -776,8 +742,8 @@ def draw_output_stage(layout):
     dummy_left = min(side_lines[s][3].left for s in (-1, 1))
     dummy_right = max(side_lines[s][3].right for s in (-1, 1))
     box(METAL2, dummy_left, dummy_bus[0], dummy_right, dummy_bus[1])
-    cascode = Transistor(drawing, "nmosHV", STAGE_DUMMY_CASCODE_FINGERS, STAGE_DUMMY_CASCODE_FINGER_W, STAGE_PAIR_L,
-                         -(STAGE_DUMMY_CASCODE_FINGERS * pair_pitch + 0.3) / 2, dummy_cascode_y)
+    cascode = Mos(drawing, STAGE_DUMMY_CASCODE_FINGERS, STAGE_DUMMY_CASCODE_FINGER_W, STAGE_PAIR_L,
+                  -(STAGE_DUMMY_CASCODE_FINGERS * pair_pitch + 0.3) / 2, dummy_cascode_y)
     out_n_top = cascode.y2 + 6.6
     low, high = mos_straps(drawing, cascode, 0, out_n_top)
     box(METAL2, cascode.x1, dummy_bus[1] - 0.5, cascode.x2, low.top)
@@ -803,7 +769,7 @@ def draw_output_stage(layout):
             nmos_right = x - STAGE_DEVICE_GAP
             x += 2.0
             pmos_left = x
-        mos = Transistor(drawing, kind, fingers, finger_w, length, x, row_top - finger_w)
+        mos = Mos(drawing, fingers, finger_w, length, x, row_top - finger_w, kind=kind)
         for k in range(fingers + 1):
             net = source if k % 2 == 0 else drain
             sx = mos.strip_x(k)
