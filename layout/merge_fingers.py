@@ -22,7 +22,6 @@ def number(text):
 
 def merge(lines):
     groups = {}
-    order = []
     out = []
     for line in lines:
         match = DEVICE.match(line)
@@ -36,8 +35,7 @@ def merge(lines):
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"], parameters.get("pre_layout"))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "ng": 0,
-                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "parameters": parameters}
-            order.append(key)
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             out.append(key)
         group = groups[key]
         flipped = drain != group["drain"]
@@ -52,17 +50,17 @@ def merge(lines):
     for item in out:
         if isinstance(item, tuple):
             group = groups[item]
-            model, gate, bulk = item[0], item[1], item[2]
+            model, gate, bulk, _, length, pre_layout = item
             line = (f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "
-                    f"w={group['w'] * 1e6:.6g}u l={group['parameters']['l']} ng={group['ng']} "
+                    f"w={group['w'] * 1e6:.6g}u l={length} ng={group['ng']} "
                     f"ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
                     f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u")
-            if group["parameters"].get("pre_layout") is not None:
-                line += f" pre_layout={group['parameters']['pre_layout']}"
+            if pre_layout is not None:
+                line += f" pre_layout={pre_layout}"
             text.append(line)
         else:
             text.append(item)
-    return text, len(order)
+    return text, len(groups)
 
 
 def main():
