@@ -6,7 +6,9 @@ synchroniser releases the search two cycles after ``rst_n`` rises. Each bit then
 MSB first: the trial code goes out in the first cycle, the current loop and the swing replica settle for five,
 ``cmp_clk`` is high for the whole sixth, and the edge that ends the sixth clears the bit under test when ``cmp`` is 1.
 ``done`` rises at the edge that decides the last bit, cycle 32 after the release, and the code holds until the next
-reset. While ``done`` is low the DAC adds half an LSB, so the search ends on the nearest code.
+reset. While ``done`` is low the trim DAC carries no half-LSB unit, and once ``done`` is high it adds one. Each trial
+therefore compares the bare code with the target, and the final swing of code + 1/2 lies within half an LSB of it, so
+the search ends on the nearest code.
 
 .. list-table::
    :header-rows: 1
@@ -33,20 +35,75 @@ reset. While ``done`` is low the DAC adds half an LSB, so the search ends on the
      - out
      - search finished, code held, half-LSB step off
 
-In the benches the logic runs through ngspice's d_cosim with Verilator. ``almond_cal_cosim`` wraps it with one input
+In the analog benches the logic runs through ngspice's d_cosim with Verilator. ``almond_cal_cosim`` wraps it with one input
 vector ``{cmp, rst_n, clk}`` and one output vector ``{done, cmp_clk, trim[4:0]}``, because vlnggen reorders ports.
 ``make`` builds build/almond_cal_cosim.so with the steps of ngspice's vlnggen script written out in the Makefile,
 since vlnggen names its output only after a .v source and writes it into the working folder.
 benches/include/calibration.sp holds the clock, the reset, the bridges and the 1 kohm resistors into the IP's logic
 pins, and the link and trim benches share it.
 
-Two behaviours matter to a bench. d_cosim drives all outputs low at the operating point, and Verilator sees no reset
-edge while ``rst_n`` is already low at time zero, so the code reads 00000 until the first clock edge during reset,
-about 50 ns into the run. For a later Icarus reset test, ``$isunknown`` on a concatenation returned 1 wrongly in
-this Icarus version, and a reset set low in its declaration gives no edge, so the outputs stay unknown until the first
-clock.
+d_cosim drives all outputs low at the operating point, and Verilator sees no reset edge while ``rst_n`` is already
+low at time zero, so in a co-simulated bench the code reads 00000 until the first clock edge during reset, about 50 ns
+into the run.
 
 The tests in tests/test_logic.py lint both files with ``verilator --lint-only -Wall`` and run
 benches/cosim_smoke.sp, which closes the loop with a behavioural comparator, for every target code from 0 to 31. The
-search ends on the target each time, with ``done`` by cycle 33, and a missing library fails the run. The
-self-checking logic bench, the Icarus reset test and the OpenROAD flow are not built yet (signoff/pending).
+search ends on the target each time, with ``done`` by cycle 33, and a missing library fails the run.
+
+Logic bench
+-----------
+
+The command bench ``logic`` (benches/logic.py) builds and runs two testbenches in its run folder. It prints
+``failures``, the failed checks of both, and ``unknowns``, the output bits that the reset test still finds unknown
+after reset. The rows logic_bench and logic_unknowns hold both at 0, at tt only, because no corner applies to RTL. A
+missing tool, a failed build, a crash, a hung run or a line of output that it can't read makes the bench exit with an
+error and print no figure.
+
+The self-checking bench (benches/logic/almond_cal_tb.sv) runs in Verilator with ``--binary --timing``. Its trim DAC
+gives a swing of the code, plus half an LSB once ``done`` is high, and its comparator decides on the rising
+``cmp_clk`` and holds the result, as the NOR latch of almond_comparator does. ``cmp`` is 1 when the swing exceeds the
+target. The targets are the middle of each of the 32 codes and a tenth of an LSB either side of every boundary from 0
+to 32, 98 in all. Each target runs twice. A search toward the mirrored target (31 minus the target) is cut off by a
+reset after 1 to 30 clock edges, and the target's own search then starts from the new release. Resets and releases
+fall at varying points within the clock cycle.
+
+Edge n below is the nth rising clock edge after ``rst_n`` rises. The synchroniser takes edges 1 and 2, the six cycles
+of bit b (0 for the MSB) end at edges 3 + 6b to 8 + 6b, and ``done`` rises at edge 32. Every output is sampled 1 ns
+after each edge and 2 ns before the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - reset state
+     - trim is 10000 and ``done`` and ``cmp_clk`` are low, 1 ns after ``rst_n`` falls and at the release
+   * - trial codes
+     - during bit b, trim holds the bits already decided, bit b set and the lower bits clear
+   * - strobe cycles
+     - ``cmp_clk`` is high exactly after edges 7, 13, 19, 25 and 31, rises five times, and stays low after ``done``
+   * - done cycle
+     - ``done`` rises at edge 32 or 33
+   * - final code
+     - the code is the target's nearest, the target rounded down and kept within 0 to 31
+   * - code held after done
+     - trim and ``done`` stay put for 24 cycles while ``cmp`` follows a pseudo-random sequence
+
+A search that is cut off gets the first three checks only, so a run makes 196 searches and 882 checks.
+
+The reset test (benches/logic/almond_cal_reset_tb.sv) runs in Icarus with ``-g2012``. ``clk``, ``cmp`` and ``rst_n``
+start unknown, and ``rst_n`` is driven low while the other two still are, so the asynchronous reset has to act alone.
+Each output bit must then be known and at its reset value, both 1 ns later and after three clock cycles in reset. After
+the release every output bit must stay known in each of 40 cycles, and the search must end on code 12 for a target of
+12.3. Two Icarus traps shape the test. ``$isunknown`` on a concatenation returned 1 for known values in this Icarus
+version, so each bit is compared with 0 and 1 on its own. A reset set low in its declaration gives no edge, and the
+outputs would stay unknown until the first clock, so ``rst_n`` is declared without a value and driven low later.
+
+tests/test_logic_bench.py checks how benches/logic.py reads both outputs (known answers, and missing, garbled or
+inconsistent summaries, which must fail), that a missing tool, a crash, a warning on stderr or a hung run fails, and
+runs the bench end to end in a temporary folder.
+
+The planted fault tests/cases/faults/logic_strobe_phase.patch sets ``StrobePhase`` to 3, which moves the strobe into
+the fifth cycle of each bit. The code still comes out right against the behavioural comparator, but with the patch
+applied to a copy of the project, ``signoff sim signoff/almond.toml logic --corner tt --samples 0`` gave 180 failed
+strobe checks (RTL in Verilator). The 16 searches that a reset cuts off before their first strobe cannot see it.

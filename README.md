@@ -88,14 +88,14 @@ row names a corner.
 | Code shift when calibrated on a ramping supply (project's own) | 1 LSB or less | 0 | |
 
 The rows still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
-dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model, the logic's own benches and
-its flow, which are not built yet. The corner, crossing and mismatch runs behind the design are in
+dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model and the logic's flow, which are
+not built yet. The corner, crossing and mismatch runs behind the design are in
 doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
 
-The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Python 3.11 with numpy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
+The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Icarus Verilog, Python 3.11 with
+numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
 last line reads `SIGNOFF PASS` is signed off.
 
 Run the link bench at the typical corner:
@@ -120,9 +120,9 @@ signoff/pending, the list of what is not met or not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and almond_top.sp, which joins them |
 | rtl/ | almond_cal, the calibration logic, and its d_cosim wrapper |
-| benches/ | the sign-off benches (link, trim, loops, start-up, bias, comparator and the drawn cells' own), the device bench and the PRBS7 source |
+| benches/ | the sign-off benches (link, trim, loops, start-up, bias, comparator, logic and the drawn cells' own), the device bench and the PRBS7 source |
 | layout/ | the KLayout script that draws the three drawn cells, and the finger-joining step for their netlists |
 | almond/ | the eye and trim measurements used by the link and trim benches |
-| tests/ | pytest tests of the measurements and of the logic through d_cosim, and the planted faults |
+| tests/ | pytest tests of the measurements, of the logic through d_cosim and of the logic bench, and the planted faults |
 | doc/ | design review, design failures, layout, range crossings, mismatch, device figures, comparator and logic notes |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
