@@ -10,7 +10,7 @@ COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim -
 
 LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
-.PHONY: all clean crossings device layout layout-figure merged mismatch test
+.PHONY: all clean crossings device flow layout layout-figure merged mismatch test
 
 all: $(COSIM_LIB) layout merged
 
@@ -63,8 +63,12 @@ CROSSING_BENCHES := rail_loop current_loop drain_loop diode_loop tail_loop bias 
 crossings: $(COSIM_LIB)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
+# almond_cal through the stock OpenROAD flow, at the slow and fast corners
+flow:
+	python3 flow/run_flow.py $(BUILD)/flow
+
 test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device $(BUILD)/gds $(BUILD)/extracted $(BUILD)/merged
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(BUILD)/device $(BUILD)/gds $(BUILD)/extracted $(BUILD)/merged $(BUILD)/flow
