@@ -88,8 +88,8 @@ row names a corner.
 | Code shift when calibrated on a ramping supply (project's own) | 1 LSB or less | 0 | |
 
 The rows still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
-dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model, the logic's own benches and
-its flow, which are not built yet. The corner, crossing and mismatch runs behind the design are in
+dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model and the logic's own benches,
+which are not built yet. The corner, crossing and mismatch runs behind the design are in
 doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
@@ -120,6 +120,7 @@ signoff/pending, the list of what is not met or not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and almond_top.sp, which joins them |
 | rtl/ | almond_cal, the calibration logic, and its d_cosim wrapper |
+| flow/ | the OpenROAD flow settings, constraints and script for almond_cal (make flow) |
 | benches/ | the sign-off benches (link, trim, loops, start-up, bias, comparator and the drawn cells' own), the device bench and the PRBS7 source |
 | layout/ | the KLayout script that draws the three drawn cells, and the finger-joining step for their netlists |
 | almond/ | the eye and trim measurements used by the link and trim benches |
