@@ -10,7 +10,7 @@ COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim -
 
 LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
-.PHONY: all clean crossings device flow layout layout-figure merged mismatch test
+.PHONY: all clean crossings datasheet-figures datasheet-runs device flow layout layout-figure merged mismatch test
 
 all: $(COSIM_LIB) layout merged
 
@@ -66,6 +66,23 @@ crossings: $(COSIM_LIB)
 # almond_cal through the stock OpenROAD flow, at the slow and fast corners
 flow:
 	python3 flow/run_flow.py $(BUILD)/flow
+
+# link runs behind the datasheet's curves, tt with the drawn cells extracted, outside CI
+CURRENTS := 0.004,0.005,0.006,0.007,0.008,0.009,0.010,0.011,0.012
+datasheet-runs: all
+	signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=$(CURRENTS) -j $(JOBS) --out $(BUILD)/datasheet/current
+	signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=0.004,0.012 --at temp=-40,85 -j $(JOBS) --out $(BUILD)/datasheet/temperature
+
+# pictures of doc/datasheet.rst from the runs above, with the model's curves and the trim codes of a whole
+# signoff run where those folders exist
+MODEL_CURVES ?= $(BUILD)/model_curves
+SIGNOFF_RUN ?= $(BUILD)/signoff/almond
+# A folder set on the make command line is passed even when it is missing, so that a wrong name fails.
+given = $(or $(filter command line,$(origin $(1))),$(wildcard $($(1))))
+datasheet-figures:
+	python3 -m almond.datasheet_figures --runs $(BUILD)/datasheet \
+	  $(if $(call given,MODEL_CURVES),--model $(MODEL_CURVES)) \
+	  $(if $(call given,SIGNOFF_RUN),--signoff $(SIGNOFF_RUN)) --out doc
 
 test: $(COSIM_LIB)
 	python3 -m pytest -q tests
