@@ -10,7 +10,7 @@ COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim -
 
 LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
-.PHONY: all clean crossings datasheet-figures datasheet-runs device flow layout layout-figure merged mismatch test
+.PHONY: all clean crossings datasheet-figures datasheet-runs device flow layout layout-figure merged mismatch model-curves test
 
 all: $(COSIM_LIB) layout merged
 
@@ -72,6 +72,14 @@ CURRENTS := 0.004,0.005,0.006,0.007,0.008,0.009,0.010,0.011,0.012
 datasheet-runs: all
 	signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=$(CURRENTS) -j $(JOBS) --out $(BUILD)/datasheet/current
 	signoff sim signoff/almond.toml link --corner tt --samples 0 --at imod=0.004,0.012 --at temp=-40,85 -j $(JOBS) --out $(BUILD)/datasheet/temperature
+
+# the model's curves: I_M at each corner's temperature, and the temperature at 4 and 12 mA, outside CI
+# signoff sim exits 1 on these sweeps, because the agreement row needs the 8 mA link that a single current leaves
+# out, so its status is ignored here. make datasheet-figures fails if a point of either sweep is missing.
+TEMPERATURES := -40,-10,27,55,85
+model-curves: all
+	-signoff sim signoff/almond.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at imod=$(CURRENTS) -j $(JOBS) --out $(BUILD)/model_curves/current
+	-signoff sim signoff/almond.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at imod=0.004,0.012 --at temp=$(TEMPERATURES) -j $(JOBS) --out $(BUILD)/model_curves/temperature
 
 # pictures of doc/datasheet.rst from the runs above, with the model's curves and the trim codes of a whole
 # signoff run where those folders exist

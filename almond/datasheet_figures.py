@@ -179,30 +179,40 @@ def load_crossings(runs):
     return sorted(by_current), sorted(by_temperature), netlist_kind(folders)
 
 
-def load_model_curve(path, axis):
-    """Curves of one model CSV, keyed by corner (and by I_M where the file has an imod_ma column)."""
-    if not path.is_file():
-        raise FigureError(f"{path}: not found")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"corner", axis, "crossing_pct"} - set(reader.fieldnames or ())
-        if missing:
-            raise FigureError(f"{path}: no column {', '.join(sorted(missing))}")
-        curves = {}
-        for line, record in enumerate(reader, start=2):
-            key = record["corner"]
-            try:
-                if axis != "imod_ma" and record.get("imod_ma") not in (None, ""):
-                    key = f"{key}, {float(record['imod_ma']):g} mA"
-                point = (float(record[axis]), float(record["crossing_pct"]))
-            except (TypeError, ValueError):
-                raise FigureError(f"{path}, line {line}: not a number in {dict(record)}") from None
-            if not record["corner"] or not all(math.isfinite(number) for number in point):
-                raise FigureError(f"{path}, line {line}: no corner or a value that is not finite")
-            curves.setdefault(key, []).append(point)
-    if not curves:
-        raise FigureError(f"{path}: no rows")
-    return {key: np.array(sorted(points)) for key, points in curves.items()}
+def load_model(model):
+    """The model's crossing against I_M and temperature at each corner, and against the code at 4 and 12 mA.
+
+    model is the folder of make model-curves, two signoff sim runs of the model bench: current/ sweeps I_M at each
+    corner's own temperature, and temperature/ sweeps the temperature at 4 and 12 mA.
+    """
+    by_current, by_temperature, by_code = {}, {}, {}
+    spec = model / "current" / "spec"
+    for corner, where, value, label in read_values(spec, "model_crossing"):
+        if set(where) != {"imod"}:
+            raise FigureError(f"{spec / 'values.csv'}: {label!r} is not a run of the I_M sweep")
+        by_current.setdefault(corner, []).append((1e3 * where["imod"], value))
+        if round(1e3 * where["imod"]) in (4, 12) and abs(1e3 * where["imod"] - round(1e3 * where["imod"])) < 1e-6:
+            folder = run_folder(spec, "model", label)
+            text = (folder / "command.log").read_text(errors="replace") if (folder / "command.log").is_file() else ""
+            points = [(int(code), float(value)) for code, value in
+                      re.findall(r"^crossing_code(\d+)_pct = (\S+)", text, flags=re.MULTILINE)]
+            if len(points) < 4:
+                raise FigureError(f"{folder / 'command.log'}: fewer than four crossings against the code")
+            by_code[(corner, round(1e3 * where["imod"]))] = np.array(sorted(points))
+    spec = model / "temperature" / "spec"
+    for corner, where, value, label in read_values(spec, "model_crossing"):
+        if set(where) != {"imod", "temp"}:
+            raise FigureError(f"{spec / 'values.csv'}: {label!r} is not a run of the temperature sweep")
+        by_temperature.setdefault(f"{corner}, {1e3 * where['imod']:g} mA", []).append((where["temp"], value))
+    # every curve must hold the same points, so that a run that failed shows as a gap and stops the picture
+    for name, curves in (("I_M", by_current), ("temperature", by_temperature)):
+        grids = {tuple(sorted(x for x, _ in points)) for points in curves.values()}
+        if not curves or len(grids) != 1 or len(grids.pop()) < 3:
+            raise FigureError(f"{model}: the model's {name} sweep lacks points on some curves, or has fewer than three")
+    if not by_code:
+        raise FigureError(f"{model}: no model run at 4 or 12 mA to take the code curve from")
+    return ({key: np.array(sorted(points)) for key, points in by_current.items()},
+            {key: np.array(sorted(points)) for key, points in by_temperature.items()}, by_code)
 
 
 def load_trim(signoff):
@@ -299,6 +309,21 @@ def draw_crossings(by_current, by_temperature, kind, model, path):
     save(figure, path)
 
 
+def draw_model_codes(by_code, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for (corner, current), points in sorted(by_code.items()):
+        axes.plot(points[:, 0], points[:, 1], "-" if current == 4 else "--", linewidth=1, marker=".",
+                  label=f"{corner}, {current} mA")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("crossing (%)")
+    axes.set_xlim(0, 31)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    axes.set_title("Eye crossing against the trim code, model (make model-curves)", fontsize=9)
+    save(figure, path)
+
+
 def draw_trim(codes, kind, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
@@ -325,8 +350,8 @@ def draw_trim(codes, kind, path):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, required=True, help="output folder of make datasheet-runs")
-    parser.add_argument("--model", type=Path, help="folder of the model's crossing_current.csv and "
-                        "crossing_temperature.csv; without it the crossing picture has the transistor points alone")
+    parser.add_argument("--model", type=Path, help="folder of make model-curves; without it the crossing picture "
+                        "has the transistor points alone")
     parser.add_argument("--signoff", type=Path, help="folder of a whole signoff run of signoff/almond.toml; "
                         "without it the trim picture is not drawn")
     parser.add_argument("--out", type=Path, required=True)
@@ -338,8 +363,8 @@ def main(arguments=None):
         by_current, by_temperature, crossing_kind = load_crossings(options.runs)
         model = None
         if options.model:
-            model = {"current": load_model_curve(options.model / "crossing_current.csv", "imod_ma"),
-                     "temperature": load_model_curve(options.model / "crossing_temperature.csv", "temp")}
+            by_current_model, by_temperature_model, by_code = load_model(options.model)
+            model = {"current": by_current_model, "temperature": by_temperature_model}
         trim = load_trim(options.signoff) if options.signoff else None
     except FigureError as error:
         print(f"datasheet_figures: {error}", file=sys.stderr)
@@ -353,6 +378,8 @@ def main(arguments=None):
     options.out.mkdir(parents=True, exist_ok=True)
     draw_eyes(eyes, eye_kind, options.out / "datasheet_eye.png")
     draw_crossings(by_current, by_temperature, crossing_kind, model, options.out / "datasheet_crossing.png")
+    if model:
+        draw_model_codes(by_code, options.out / "model_code.png")
     if trim:
         draw_trim(*trim, options.out / "datasheet_trim.png")
     return 0

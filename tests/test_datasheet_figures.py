@@ -94,11 +94,24 @@ def write_trim(root):
 
 
 def write_model(root):
-    root.mkdir()
-    rows = [f"{corner},{imod},{49 + 0.1 * imod}" for corner in CORNERS for imod in (4, 8, 12)]
-    (root / "crossing_current.csv").write_text("corner,imod_ma,crossing_pct\n" + "\n".join(rows) + "\n")
-    rows = [f"{corner},{temp},{49 - 0.01 * temp}" for corner in CORNERS for temp in (-40, 27, 85)]
-    (root / "crossing_temperature.csv").write_text("corner,temp,crossing_pct\n" + "\n".join(rows) + "\n")
+    """The two signoff sim folders of make model-curves, with the code curve in the 4 and 12 mA runs' logs."""
+    header = "row,where,value,unit,netlist\n"
+    spec = root / "current" / "spec"
+    rows = []
+    for corner in CORNERS:
+        for imod in (0.004, 0.008, 0.012):
+            rows.append(f"model_crossing,{corner} imod={imod:g},{49 + 100 * imod},%,schematic")
+            if imod != 0.008:
+                folder = spec / "model" / f"{corner}_imod_{imod:g}"
+                folder.mkdir(parents=True)
+                (folder / "command.log").write_text(
+                    "".join(f"crossing_code{code}_pct = {50 - 0.1 * code}\n" for code in (0, 8, 16, 24, 31)))
+    (spec / "values.csv").write_text(header + "\n".join(rows) + "\n")
+    spec = root / "temperature" / "spec"
+    spec.mkdir(parents=True)
+    rows = [f"model_crossing,{corner} imod={imod:g} temp={temp},{49 - 0.01 * temp},%,schematic"
+            for corner in CORNERS for imod in (0.004, 0.012) for temp in (-40, 27, 85)]
+    (spec / "values.csv").write_text(header + "\n".join(rows) + "\n")
     return root
 
 
@@ -199,14 +212,29 @@ def test_garbled_trim_log_fails(runs, tmp_path, capsys, text, message):
     assert "ss_hot_imod_0.012/command.log" in error and message in error
 
 
-@pytest.mark.parametrize("text", ["corner,temp,crossing_pct\ntt,-40,fifty\n",
-                                  "corner,imod,crossing_pct\ntt,-40,50\n",
-                                  "corner,temp,crossing_pct\n"])
+@pytest.mark.parametrize("text", ["row,where,value\nmodel_crossing,tt imod=0.004 temp=-40,fifty\n",
+                                  "row,where,value\nmodel_crossing,tt temp=-40,50\n",
+                                  "row,where,value\n"])
 def test_garbled_model_curve_fails(runs, tmp_path, capsys, text):
     model = write_model(tmp_path / "model")
-    (model / "crossing_temperature.csv").write_text(text)
+    (model / "temperature" / "spec" / "values.csv").write_text(text)
     assert main(["--runs", str(runs), "--model", str(model), "--out", str(tmp_path / "doc")]) == 1
-    assert "crossing_temperature.csv" in capsys.readouterr().err
+    assert "values.csv" in capsys.readouterr().err
+
+
+def test_model_sweep_with_a_missing_point_fails(runs, tmp_path, capsys):
+    model = write_model(tmp_path / "model")
+    path = model / "current" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if "ss_hot imod=0.008" not in line))
+    assert main(["--runs", str(runs), "--model", str(model), "--out", str(tmp_path / "doc")]) == 1
+    assert "lacks points" in capsys.readouterr().err
+
+
+def test_model_code_curve_missing_fails(runs, tmp_path, capsys):
+    model = write_model(tmp_path / "model")
+    (model / "current" / "spec" / "model" / "tt_imod_0.004" / "command.log").write_text("crossing_code0_pct = 50\n")
+    assert main(["--runs", str(runs), "--model", str(model), "--out", str(tmp_path / "doc")]) == 1
+    assert "fewer than four crossings against the code" in capsys.readouterr().err
 
 
 # Netlist label
@@ -251,7 +279,6 @@ def test_fold_puts_boundaries_at_half_and_one_and_a_half_ui(delay_ps):
 # Pictures
 
 def test_pictures_drawn(runs, tmp_path, capsys):
-    pytest.importorskip("matplotlib", reason="matplotlib is needed to draw the datasheet's pictures")
     out = tmp_path / "doc"
     assert main(["--runs", str(runs), "--out", str(out)]) == 0
     error = capsys.readouterr().err
@@ -267,3 +294,4 @@ def test_pictures_drawn(runs, tmp_path, capsys):
     assert main(["--runs", str(runs), "--model", str(model), "--signoff", str(signoff), "--out", str(out)]) == 0
     assert capsys.readouterr().err == ""
     assert png_size(out / "datasheet_trim.png") == (640, 320)
+    assert png_size(out / "model_code.png") == (640, 320)
