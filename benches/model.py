@@ -220,6 +220,7 @@ def block_runs(folder, imod, corner):
     except TrimError as error:
         raise ModelError(str(error)) from error
 
+    # both segments from range 1 up, above 6.5 mA in benches/include/range.sp's map
     segments = 2 if imod > 6.5e-3 else 1
     log = run(folder, "nodes", NODES.format(header=header, netlist=corner["netlist"], root=ROOT, pins=pins,
                                             outp=point["outp"], balance=balance, sense=sense, gate_p=point["gate_p"],
