@@ -273,36 +273,44 @@ def draw_eyes(eyes, kind, path):
 def draw_crossings(by_current, by_temperature, kind, model, path):
     plt = pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    colors = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:red", "tab:green")))
+    values = [value for *_, value in by_current + by_temperature]
 
     # against I_M
     if model:
-        for key, points in model["current"].items():
-            left.plot(points[:, 0], points[:, 1], linewidth=1, label=f"model, {key}")
-    currents, _, values = zip(*by_current)
-    left.plot(currents, values, "ko", markersize=4, label=f"{kind}, tt")
+        for corner, points in model["current"].items():
+            left.plot(points[:, 0], points[:, 1], color=colors.get(corner), linewidth=1, label=f"model, {corner}")
+            values += list(points[:, 1])
+    currents, _, crossings = zip(*by_current)
+    left.plot(currents, crossings, "ko", markersize=4, label=f"{kind}, tt")
     left.set_xlabel("I_M (mA)")
     left.set_ylabel("crossing (%)")
 
-    # against temperature
+    # against temperature, 4 mA solid and 12 mA dashed
     if model:
         for key, points in model["temperature"].items():
-            right.plot(points[:, 0], points[:, 1], linewidth=1, label=f"model, {key}")
+            corner, current = key.split(", ")
+            right.plot(points[:, 0], points[:, 1], color=colors.get(corner), linewidth=1,
+                       linestyle="-" if current == "4 mA" else "--")
+            values += list(points[:, 1])
     for current, marker in ((4, "o"), (12, "s")):
         points = sorted((temperature, value) for imod, temperature, value in by_temperature
                         if round(imod) == current)
         right.plot(*zip(*points), "k" + marker, markersize=4, fillstyle="none" if current == 4 else "full",
                    label=f"{kind}, tt, {current} mA")
+    if model:
+        right.plot([], [], "k-", linewidth=1, label="model, 4 mA")
+        right.plot([], [], "k--", linewidth=1, label="model, 12 mA")
     right.set_xlabel("temperature (C)")
 
     for boundary in RANGE_BOUNDARIES_MA:
         left.axvline(boundary, color="0.6", linestyle=":", linewidth=0.8)
-    values = [value for *_, value in by_current + by_temperature]
     for axes in (left, right):
         for limit in CROSSING_LIMITS:
-            axes.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
+            axes.axhline(limit, color="tab:red", linestyle="--", linewidth=0.6)
         axes.set_ylim(min(CROSSING_LIMITS[0], *values) - 1, max(CROSSING_LIMITS[1], *values) + 1)
         axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=6, loc="lower left")
+        axes.legend(fontsize=5.5, loc="upper right", ncol=2, framealpha=0.9)
     source = "model curves and " if model else ""
     alone = "" if model else ", model not drawn"
     figure.suptitle(f"Eye crossing, {source}{kind} points (tt, make datasheet-runs){alone}", fontsize=9)
