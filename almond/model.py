@@ -1,12 +1,13 @@
 """Model of the VCSEL-current eye, with its parameters fitted from block simulations of the driver."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
 
 from almond.eye import EyeError, measure_eye
+from almond.prbs7 import prbs7
 from almond.trim import TrimError, balance_point
 
 CODES = 32
@@ -115,12 +116,6 @@ class Waveforms:
     time: np.ndarray
     current: np.ndarray
     drain: np.ndarray
-    tail: np.ndarray
-    gate_p: np.ndarray
-    gate_n: np.ndarray
-    pre1: np.ndarray
-    current_p: np.ndarray
-    current_n: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -132,8 +127,6 @@ class Prediction:
     fall_ps: float
     eye_height_pct: float
     jitter_ps: float
-    time: np.ndarray
-    current: np.ndarray
 
 
 def _finite(name, value):
@@ -229,16 +222,6 @@ def fit(block):
 
 
 # Data source
-
-def prbs7():
-    """One period of x^7 + x^6 + 1, as the link bench sends it."""
-    state, bits = 0x7F, []
-    for _ in range(PRBS_BITS):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
 
 def source_points(bits, amplitude):
     """Breakpoints of the data source's EMF: +-amplitude with SOURCE_EDGE ramps at the bit boundaries."""
@@ -339,10 +322,7 @@ def simulate(parameters, code, amplitude):
                          rtol=1e-6, atol=1e-9)
     if not solution.success:
         raise ModelError(f"the eye simulation failed: {solution.message}")
-    x1, gate_p, gate_n, v_t, v_j, v_o = solution.y
-    current_p, current_n = pair(gate_p, gate_n, v_t)
-    return Waveforms(time=solution.t, current=vcsel_current(v_j), drain=v_o, tail=v_t, gate_p=gate_p, gate_n=gate_n,
-                     pre1=x1, current_p=current_p, current_n=current_n)
+    return Waveforms(time=solution.t, current=vcsel_current(solution.y[4]), drain=solution.y[5])
 
 
 def predict(parameters, code=None, amplitude=0.4):
@@ -372,5 +352,4 @@ def predict(parameters, code=None, amplitude=0.4):
     jitter = parameters.noise_v / float(np.mean(slope))
 
     return Prediction(code=code, swing=parameters.swing(code), crossing_pct=eye.crossing_pct, rise_ps=eye.rise_ps,
-                      fall_ps=eye.fall_ps, eye_height_pct=eye.eye_height_pct, jitter_ps=jitter * 1e12,
-                      time=time, current=current)
+                      fall_ps=eye.fall_ps, eye_height_pct=eye.eye_height_pct, jitter_ps=jitter * 1e12)

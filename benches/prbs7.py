@@ -2,6 +2,11 @@
 
 import argparse
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from almond.prbs7 import prbs7  # noqa: E402
 
 UNIT_INTERVAL_PS = 800
 EDGE_PS = 60
@@ -9,17 +14,6 @@ SWING_V = 0.1
 HOLD_PS = 20000
 DEFAULT_START_NS = 3600
 PAIRS_PER_LINE = 4
-
-
-def prbs7(seed=0x7F):
-    """One period of x^7 + x^6 + 1, emitting each feedback bit."""
-    state = seed
-    bits = []
-    for _ in range(127):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def schedule(start_ps):
