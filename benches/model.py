@@ -73,8 +73,8 @@ SMALL_SIGNAL = """\
 {dut}
 {pins}
 {held}
-igate_p 0 xdut.g_p dc 0 ac 0
-igate_n 0 xdut.g_n dc 0 ac 0 180
+igates_p 0 xdut.g_p dc 0 ac 0
+igates_n 0 xdut.g_n dc 0 ac 0 180
 ipre1_p 0 xdut.p1_p dc 0 ac 0
 ipre1_n 0 xdut.p1_n dc 0 ac 0 180
 .control
@@ -94,51 +94,39 @@ let tail1 = v(xdut.xout.tail1)
 let outp = v(outp)
 let noise_v = noise2.noise_v
 echo "balance vth=$&vth replica=$&replica gate_p=$&gate_p gate_n=$&gate_n tail=$&tail tail1=$&tail1 outp=$&outp noise=$&noise_v"
-alter @igate_p[acmag] = 1
-alter @igate_n[acmag] = 1
-ac lin 1 {frequency} {frequency}
-let z = (v(xdut.g_p) - v(xdut.g_n)) / 2
-let conductance = real(1 / z)
-let susceptance = imag(1 / z)
-echo "gates conductance=$&conductance susceptance=$&susceptance"
-alter @igate_p[acmag] = 0
-alter @igate_n[acmag] = 0
-alter @ipre1_p[acmag] = 1
-alter @ipre1_n[acmag] = 1
-ac lin 1 {frequency} {frequency}
-let z = (v(xdut.p1_p) - v(xdut.p1_n)) / 2
-let conductance = real(1 / z)
-let susceptance = imag(1 / z)
-echo "pre1 conductance=$&conductance susceptance=$&susceptance"
+{gates}
+{pre1}
 .endc
 .end
 """
 
-# TAIL's and OUT_P's own capacitance, with the gates held at their balanced levels as the model drives them, and
-# OUT_P fed through an inductor so that the bench load drops out at 1 GHz.
-NODES = """\
-* Almond model bench, TAIL and OUT_P capacitance at balance
-.include {header}
-.include {netlist}
-.include {root}/circuits/almond_top.sp
-.include {root}/benches/include/range.sp
+# one pair of outputs driven differentially, and the admittance of either half
+DIFFERENTIAL = """\
+alter @i{name}_p[acmag] = 1
+alter @i{name}_n[acmag] = 1
+ac lin 1 {frequency} {frequency}
+let z = (v({node_p}) - v({node_n})) / 2
+let conductance = real(1 / z)
+let susceptance = imag(1 / z)
+echo "{name} conductance=$&conductance susceptance=$&susceptance"
+alter @i{name}_p[acmag] = 0
+alter @i{name}_n[acmag] = 0
+"""
 
-vdd vdd 0 {{vdd}}
-vdvdd dvdd 0 {{dvdd}}
-ibias vdd ibias 50u
-imset vdd imset {{imod/100}}
-vld vld 0 {{vdd}}
+# TAIL's and OUT_P's own capacitance at balance. TAIL's is taken with the gates following it, OUT_P's with the
+# gates held, and OUT_P is fed through an inductor so that the bench load drops out at 1 GHz.
+OUTPUT_FEED = """\
+* dummy side as the benches load it, VCSEL side fed at its balanced level
 rdummy vld dummy 50
 vsensen dummy outn 0
 cpadn outn 0 0.3p
 vout outp_feed 0 dc {outp}
 lout outp_feed outp 1m
+"""
 
-vin srcp srcn dc {balance}
-rsrcp srcp dinp 50
-rsrcn srcn dinn 50
-
-xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 done cmp_clk cmp_out range0 range1 almond_top
+NODES = """\
+* Almond model bench, TAIL and OUT_P capacitance at balance
+{dut}
 {pins}
 vhold xdut.xsense.sense 0 dc {sense}
 egate_p xdut.g_p gate_p_base xdut.xout.tail 0 0
@@ -152,6 +140,7 @@ iout 0 outp dc 0 ac 0
 
 .control
 set num_threads=1
+alter vin dc = {balance}
 op
 alter @egate_p[gain] = 1
 alter @egate_n[gain] = 1
@@ -208,8 +197,10 @@ def block_runs(folder, imod, corner):
     quiet = quiet.replace("rsrcn srcn dinn 50\n", "rsrcn srcn dinn 50 noisy=0\n")
     if quiet.count("noisy=0") != 2:
         raise ModelError("the trim bench's data source has changed, so the noise run cannot silence it")
+    admittances = {name: DIFFERENTIAL.format(name=name, node_p=f"xdut.{node}_p", node_n=f"xdut.{node}_n",
+                                             frequency=FREQUENCY) for name, node in (("gates", "g"), ("pre1", "p1"))}
     log = run(folder, "small_signal", SMALL_SIGNAL.format(dut=quiet, pins=pins, held=held, balance=balance,
-                                                          frequency=FREQUENCY))
+                                                          **admittances))
     try:
         transfer = read_table(folder / "transfer.txt", ("drive", "pre1", "gate_p", "gate_n", "tail", "current_p",
                                                         "current_n"))
@@ -222,12 +213,14 @@ def block_runs(folder, imod, corner):
 
     # both segments from range 1 up, above 6.5 mA in benches/include/range.sp's map
     segments = 2 if imod > 6.5e-3 else 1
-    log = run(folder, "nodes", NODES.format(header=header, netlist=corner["netlist"], root=ROOT, pins=pins,
-                                            outp=point["outp"], balance=balance, sense=sense, gate_p=point["gate_p"],
+    outputs = f".include {ROOT}/benches/include/outputs.sp\n"
+    if dut.count(outputs) != 1:
+        raise ModelError("the trim bench's output loads have changed, so the OUT_P run cannot replace them")
+    fed = dut.replace(outputs, OUTPUT_FEED.format(outp=point["outp"]))
+    log = run(folder, "nodes", NODES.format(dut=fed, pins=pins, balance=balance, sense=sense, gate_p=point["gate_p"],
                                             gate_n=point["gate_n"], gate_p_tail=point["gate_p"] - point["tail"],
                                             gate_n_tail=point["gate_n"] - point["tail"], segment1=segments - 1,
-                                            frequency=FREQUENCY)
-              .replace(".include", f".param imod={imod}\n.include", 1))
+                                            frequency=FREQUENCY))
     try:
         tail = read_values(log, "tail", ("susceptance",))
         output = read_values(log, "output", ("susceptance",))
