@@ -8,9 +8,6 @@ output device's overdrive V_GS - V_TH on a replica and sets the second pre-ampli
 overdrive. A 5-bit trim, found by the calibration logic almond_cal at start-up, removes what the replica and the
 loop get wrong. The VCSEL bias current is not part of the IP.
 
-This page is a draft. Its performance table still carries the CI run of commit 037c229, and the model's rows have
-not been run.
-
 Function
 --------
 
@@ -160,8 +157,7 @@ Curves
 "Extracted core" below means that the three drawn cells were simulated as extracted, with their fingers joined, and
 every other block from its schematic. The pictures are drawn by ``make datasheet-figures`` (almond/datasheet_figures.py)
 from the runs named with each. The VCSEL current in the eye includes the testbench's 2 mA bias. ``make
-datasheet-runs`` (13 link runs) took 461 s on four cores and 22 minutes of CPU time, and the trim run (8 runs) 433 s
-on four cores.
+datasheet-runs`` (13 link runs) took 461 s on four cores and 22 minutes of CPU time.
 
 .. image:: datasheet_eye.png
    :alt: eye of the VCSEL current at 4 and 12 mA, tt, extracted core
@@ -170,20 +166,22 @@ The eye at 4 and 12 mA comes from the link bench of ``make datasheet-runs`` at c
 folded over the 119 bits of PRBS7 data that the bench measures after calibration.
 
 .. image:: datasheet_crossing.png
-   :alt: eye crossing against I_M and against temperature, tt, extracted core, without the model's curves
+   :alt: eye crossing against I_M and against temperature, model curves at four corners and extracted-core points at tt
 
-The crossing against I_M and temperature comes from the same ``make datasheet-runs`` (tt at 3.3 V, extracted core).
-The model's curves are not drawn yet. The dotted lines mark the RANGE boundaries and the dashed ones the
-specification's 45 and 55%.
+The points are the crossing against I_M and temperature from the same ``make datasheet-runs`` (tt at 3.3 V,
+extracted core). The lines are the eye model's (Eye model) from ``make model-curves`` on the model of commit
+df99a04, at each corner's own supply, with I_M swept at the corner's temperature and the temperature swept at 4 mA
+(solid) and 12 mA (dashed). ss_cold and ss_hot differ only in temperature, so their temperature curves lie on top of
+each other. The dotted lines mark the RANGE boundaries and the dashed red ones the specification's 45 and 55%. The
+model runs 1 to 2 points below the transistors, and at 12 mA on the slow corners it falls far below them, for the
+reason given under Eye model, so its curves show trends rather than the crossing itself.
 
 .. image:: datasheet_trim.png
    :alt: calibrated trim code against the sweep's best code at four corners and two currents, extracted core
 
-The calibrated code against the best code of the 32-code DC sweep comes from ``signoff sim signoff/almond.toml trim
---corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at imod=0.004,0.012 --out build/datasheet/trim`` at commit 172d666
-(extracted core), drawn with ``make datasheet-figures SIGNOFF_RUN=build/datasheet/trim``. The bars mark the
-specification's 2 LSB around the best code. Without that setting the picture is drawn from a whole sign-off run in
-build/signoff/almond where one exists.
+The calibrated code against the best code of the 32-code DC sweep comes from the trim runs of the CI run of commit
+3509b69 (extracted core). The bars mark the specification's 2 LSB around the best code. ``make datasheet-figures``
+draws it from a whole sign-off run in build/signoff/almond, or from the folder that SIGNOFF_RUN names.
 
 The runs behind the curves gave these figures.
 
@@ -213,129 +211,130 @@ specification's 45 to 55%.
 Performance
 -----------
 
-The table gives the main rows of the sign-off with their worst figures, from the CI run of commit 037c229
-(``.ci/run`` in a clean clone). Each is the worst over the locked corners (tt at 3.3 V and 27 C, ss_cold and ss_hot
-at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner. The model's rows will be filled from a
-whole sign-off run once the model is built.
+The table gives every row of the sign-off with its worst figure, from the CI run of commit 3509b69 (``.ci/run`` in a
+clean clone with an empty HOME, 1201 s on 8 cores). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
+ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner or a current. The
+three drawn cells are simulated as extracted and the other blocks from their schematics ("extracted core").
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 14 16 10 14
+   :widths: 30 12 14 18 14
 
    * - Row
      - Limit
      - Worst figure
      - Where
      - Source
-     - Run
    * - Eye crossing
      - 45 to 55%
      - 47.9%
-     - tt and ss_hot, 12 mA (range 47.9 to 50.7%)
+     - tt, 12 mA (range 47.9 to 50.7%)
      - extracted core
-     - CI, 037c229
    * - Eye crossing, six mismatch samples
      - 45 to 55%
      - 45.5%
      - tt, 12 mA, sample 1 (range 45.5 to 54.2%)
      - extracted core
-     - CI, 037c229
    * - 20-80% rise and fall at 12 mA
      - 250 ps or less
      - 168 ps and 176 ps
      - ss_hot
      - extracted core
-     - CI, 037c229
    * - Eye height, share of I_M
      - 70% or more
      - 95.1%
      - ss_hot, 4 mA
      - extracted core
-     - CI, 037c229
    * - Off-side current at ss_cold, 4 mA
      - 2% or less
      - 0.96%
      - ss_cold, 4 mA
      - extracted core
-     - CI, 037c229
    * - Off-side current, every corner (project's own)
      - 3% or less
      - 2.72%
      - ss_hot, 12 mA
      - extracted core
-     - CI, 037c229
    * - Dummy's DC share with the VCSEL side fully on (project's own)
      - 3% or less
      - 3.19%, not met
      - ss_hot, 12 mA
-     - schematic
-     - corner run (Design review, R18)
+     - extracted core
    * - Calibration, cycles of 10 MHz
      - 40 or fewer
      - 32
      - every corner
      - extracted core
-     - CI, 037c229
    * - Final code against the 32-code sweep's best
      - 2 LSB or less
      - 1 LSB
-     - every corner
+     - tt, 12 mA (0 or 1 everywhere)
      - extracted core
-     - CI, 037c229
    * - The same, six mismatch samples
      - 2 LSB or less
      - 3 LSB, not met
-     - tt, 4 mA (2 of 12 outside)
+     - tt, 4 mA, sample 6 (2 of 12 outside)
      - extracted core
-     - CI, 037c229
    * - Supply current excluding I_M at tt, 12 mA
      - 18 mA or less
      - 11.2 mA
      - tt, 12 mA
      - extracted core
-     - CI, 037c229
    * - Comparator offset, sigma of 20 samples
      - 1.5 mV or less
      - 0.56 mV
      - tt
      - schematic
-     - CI, 037c229
    * - Start-up after VDD reaches 90%
      - 5 us or less
      - 2.88 us
      - ss_hot, 12 mA
      - extracted core
-     - CI, 037c229
    * - Phase margin of the rail, current, drain, diode and tail loops
      - 45 degrees or more
      - 86.5, 72.5, 87.7, 60.0 and 83.2 degrees
      - worst of each loop
      - extracted core
-     - CI, 037c229
+   * - Replica and M_TH drains against the output device's (project's own)
+     - within 25 mV
+     - 11.2 and 15.8 mV
+     - ff_cold, 12 mA
+     - extracted core
+   * - M_TH's bias against its threshold point (project's own)
+     - within 5%
+     - -1.3 to +1.9%
+     - ff_cold
+     - schematic
    * - Code shift when calibrated on a ramping supply (project's own)
      - 1 LSB or less
      - 0
      - every corner
      - extracted core
-     - CI, 037c229
    * - Model against transistors on crossing at 8 mA
      - 2 points or less
-     - not yet run
-     -
-     - model
-     -
+     - 1.82 points
+     - ss_cold (0.87 to 1.82)
+     - model and extracted core
    * - Crossing on the model at 4, 8 and 12 mA (stretch)
      - 48 to 52%
-     - not yet run
-     -
+     - 40.7%, not met
+     - ss_cold, 12 mA (40.7 to 48.5%)
      - model
-     -
    * - Estimated rms jitter on the model (stretch)
      - 3 ps or less
-     - not yet run
+     - 0.16 ps
+     - ss_hot, 4 mA (0.09 to 0.16 ps)
+     - model, from .noise
+   * - Calibration logic bench and Icarus reset test
+     - no failure, no unknown output
+     - 0 and 0
      -
-     - model
-     -
+     - logic
+   * - almond_cal through the stock OpenROAD flow
+     - no violation, no negative slack
+     - 0 violations, setup slack 69.4 ns, hold slack 0.13 ns
+     - slow and fast corners, 5% derate
+     - routed design
 
 Not met
 -------
@@ -343,22 +342,25 @@ Not met
 These items are open in the sign-off, and every sign-off run prints them as open.
 
 * The final trim code misses the sweep's best by more than 2 LSB in some mismatch samples. The worst is 3 LSB, with
-  2 of the 12 cases outside (CI, extracted core), and 9 of 60 cases miss over 30 samples (``make mismatch``,
-  schematic). In the worst sample the replica reads the overdrive 2.9% high and the swing replica reads PRE2's
-  swing 7 mV low, so the spread comes from several devices at once and about three times less sigma is needed.
+  2 of the 12 cases outside (CI run of commit 3509b69, extracted core), and 9 of 60 cases miss over 30 samples
+  (``make mismatch``, schematic). In the worst sample the replica reads the overdrive 2.9% high and the swing
+  replica reads PRE2's swing 7 mV low, so the spread comes from several devices at once and about three times less
+  sigma is needed.
   Three attempts have not brought it inside: the first cut with a plain-diode M_TH on a beta multiplier (7 and
   5 LSB), a regulated M_TH at the sensed drain with a threshold-point bias and a balance-point testbench (5 and
   4 LSB), and M_REP with its tail copy doubled (worst sample still 5 LSB).
 * The dummy carries 3.19% of I_M at ss_hot, 12 mA with the VCSEL side fully on (schematic), against the project's
   3%, because the on device has 0.39 V of V_DS against 0.53 V of V_DSsat. A lower V_TREF tap (11/52 VDD) gives
   2.90% but moves the 12 mA crossing at ss_hot from 47.8% to 46.6%, so it was not kept.
-* The Python model of crossing, edges and jitter, its agreement with the transistors at 8 mA, and the planted circuit
-  fault that must move one of its figures are not built yet.
 * The DIN range edges (0.3 and 2 V differential) were run at tt only. At 2 V the 12 mA crossing is 46.5%
   (schematic), inside the specification's limits but below the 47% that the schematic keeps for extraction.
 * At the hot crossings with a 3.0 V supply (``make crossings``, schematic) the off-side share reaches 2.31% at 4 mA
   and 3.71% at 12 mA (ss_bcs_hot), above the 2% and 3% held at the locked corners.
-* This page is a draft, as noted at the top.
+
+The stretch row on the model's crossing (48 to 52%) is missed too, and is printed without gating anything. At 12 mA
+the model gives 40.7% at ss_cold and 43.8% at ss_hot, where the transistors give about 48%, because its single tail
+capacitance at 1 GHz cannot describe the tail cascode out of saturation at balance (Eye model). The model's curves
+at 12 mA on the slow corners should not be read as the crossing.
 
 One more miss lies outside the sign-off's own runs. Over 30 mismatch samples (``make mismatch``, schematic, before
 the drawn cells were extracted) the 12 mA crossing left the 45 to 55% range once, at 44.1% in sample 11, while the

@@ -64,15 +64,15 @@ of IMSET or RANGE needs a new calibration.
 
 ## Results
 
-The figures below come from the CI run of commit 037c229 (`.ci/run` in a clean clone with an empty HOME, which took
-1156 s on 8 cores). The three drawn cells (almond_preamp2, almond_replica and almond_output_stage) were simulated as
+The figures below come from the CI run of commit 3509b69 (`.ci/run` in a clean clone with an empty HOME, which took
+1201 s on 8 cores). The three drawn cells (almond_preamp2, almond_replica and almond_output_stage) were simulated as
 extracted, with their fingers joined, and the other blocks from their schematics. Each figure is the worst over the
 locked corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the
-row names a corner.
+row names a corner. The datasheet (doc/datasheet.rst) gives the same table with its curves.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Eye crossing | 45 to 55% | 47.9 to 50.7% | 47.9% at tt and ss_hot, 12 mA |
+| Eye crossing | 45 to 55% | 47.9 to 50.7% | 47.9% at tt, 12 mA |
 | Eye crossing, six mismatch samples | 45 to 55% | 45.5 to 54.2% | tt, 12 mA, sample 1 |
 | 20-80% rise / fall at 12 mA | 250 ps or less | 168 / 176 ps | ss_hot |
 | Eye height, share of I_M | 70% or more | 95.1% | ss_hot, 4 mA |
@@ -86,16 +86,23 @@ row names a corner.
 | Start-up after VDD reaches 90% | 5 us or less | 2.88 us | ss_hot, 12 mA |
 | Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 86.5, 72.5, 87.7, 60.0, 83.2 | |
 | Code shift when calibrated on a ramping supply (project's own) | 1 LSB or less | 0 | |
+| Model against transistors on crossing at 8 mA | 2 points or less | 1.82 points (model low) | ss_cold |
+| Crossing on the model at 4, 8 and 12 mA (stretch) | 48 to 52% | 40.7 to 48.5% | ss_cold, 12 mA, not met |
+| Estimated rms jitter on the model, from .noise (stretch) | 3 ps or less | 0.16 ps | ss_hot, 4 mA |
+| Logic bench and Icarus reset test | no failure, no unknown | 0, 0 | |
+| almond_cal through the OpenROAD flow | no violation, slack 0 or more | 0 violations, setup 69.4 ns, hold 0.13 ns | slow and fast, 5% derate |
 
-The rows still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
-dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), and the model, which is not built yet. The
-corner, crossing and mismatch runs behind the design are in
-doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn cells in doc/layout.rst.
+The items still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
+dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), the DIN range edges away from tt, and the
+off-side share at the hot crossings with 3.0 V. The model sits 0.9 to 1.8 points below the
+transistors at 8 mA, and far below them at 12 mA on the slow corners (doc/model.rst). The corner, crossing and
+mismatch runs behind the design are in doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn
+cells in doc/layout.rst.
 
 ## Use
 
 The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Icarus Verilog, Python 3.11 with
-numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
+numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
 last line reads `SIGNOFF PASS` is signed off.
 
 Run the link bench at the typical corner:
@@ -109,7 +116,9 @@ Run the tests:
 `make` also draws almond_preamp2, almond_replica and almond_output_stage (`build/gds`) and writes the netlists that
 the main configuration simulates for them (`build/merged`). `make mismatch` runs 30 mismatch samples of the trim
 and link benches and `make crossings` each block's bench at the crossings of the ranges, both outside CI
-(doc/mismatch.rst, doc/crossings.rst).
+(doc/mismatch.rst, doc/crossings.rst). `make model-curves` sweeps the eye model over I_M and temperature at the four
+corners, `make datasheet-runs` runs the link bench behind the datasheet's curves, and `make datasheet-figures`
+draws the datasheet's pictures from them (doc/model.rst, doc/datasheet.rst).
 
 `.ci/run` builds everything, runs the tests and `signoff run` on each configuration in signoff/, and prints
 signoff/pending, the list of what is not met or not built yet.
@@ -121,9 +130,9 @@ signoff/pending, the list of what is not met or not built yet.
 | circuits/ | one SPICE subcircuit a block, and almond_top.sp, which joins them |
 | rtl/ | almond_cal, the calibration logic, and its d_cosim wrapper |
 | flow/ | the OpenROAD flow settings, constraints and script for almond_cal (make flow) |
-| benches/ | the sign-off benches (link, trim, loops, start-up, bias, comparator, logic and the drawn cells' own), the device bench and the PRBS7 source |
+| benches/ | the sign-off benches (link, trim, model, loops, start-up, bias, comparator, logic and the drawn cells' own), the device bench and the PRBS7 source |
 | layout/ | the KLayout script that draws the three drawn cells, and the finger-joining step for their netlists |
-| almond/ | the eye and trim measurements used by the link and trim benches |
-| tests/ | pytest tests of the measurements, of the logic through d_cosim and of the logic bench, and the planted faults |
-| doc/ | design review, design failures, layout, range crossings, mismatch, device figures, comparator and logic notes |
+| almond/ | the eye and trim measurements used by the link and trim benches, the eye model, and the datasheet's pictures |
+| tests/ | pytest tests of the measurements, the model, the datasheet's pictures, the logic through d_cosim and the logic bench, and the planted faults |
+| doc/ | datasheet, design review, design failures, eye model, layout, range crossings, mismatch, device figures, comparator and logic notes |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
