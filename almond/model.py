@@ -8,9 +8,8 @@ from scipy.integrate import solve_ivp
 
 from almond.eye import EyeError, measure_eye
 from almond.prbs7 import prbs7
-from almond.trim import TrimError, balance_point
+from almond.trim import CODES, TrimError, balance_point
 
-CODES = 32
 UNIT_INTERVAL = 800e-12
 PRBS_BITS = 127
 PRE_ROLL_BITS = 24
@@ -239,17 +238,20 @@ def source_points(bits, amplitude):
 
 # Devices and load
 
+def softplus(x, scale):
+    """x for x well above zero, rounded off to zero over scale."""
+    x = np.asarray(x, dtype=float) / scale
+    return scale * np.where(x > 30, x, np.log1p(np.exp(np.minimum(x, 30))))
+
+
 def overdrive(v_gs, vth, thermal):
     """V_GS - vth, rounded off below threshold over n U_T."""
-    scale = 1.5 * thermal
-    x = (v_gs - vth) / scale
-    return scale * np.where(x > 30, x, np.log1p(np.exp(np.minimum(x, 30))))
+    return softplus(v_gs - vth, 1.5 * thermal)
 
 
 def vcsel_current(v_junction):
     """The bench VCSEL's junction: a knee at VCSEL_KNEE rounded over VCSEL_SCALE, 1 S above it."""
-    x = (v_junction - VCSEL_KNEE) / VCSEL_SCALE
-    return VCSEL_SCALE * np.where(x > 30, x, np.log1p(np.exp(np.minimum(x, 30))))
+    return softplus(v_junction - VCSEL_KNEE, VCSEL_SCALE)
 
 
 def vcsel_voltage(current):
@@ -269,7 +271,7 @@ def simulate(parameters, code, amplitude):
     """
     p = parameters
     thermal = THERMAL_VOLTAGE_27C * (p.temp + 273.15) / 300.15
-    scale = p.swing(code) / (p.swing_code0 + 16 * (p.swing_code31 - p.swing_code0) / (CODES - 1))
+    scale = p.swing(code) / p.swing(16)
     pattern = prbs7()
     bits = pattern[-PRE_ROLL_BITS:] + pattern + pattern[:2]
     source_time, source_value = source_points(bits, amplitude)
