@@ -10,7 +10,7 @@ COSIM_FLAGS := --Mdir $(COSIM_DIR) --prefix Vlng --top-module almond_cal_cosim -
 
 LAYOUT_GDS := $(BUILD)/gds/almond_preamp2.gds $(BUILD)/gds/almond_replica.gds $(BUILD)/gds/almond_output_stage.gds
 
-.PHONY: all clean crossings datasheet-figures datasheet-runs device flow layout layout-figure merged mismatch model-curves test
+.PHONY: all clean crossings datasheet-figures datasheet-runs device flow layout layout-figure merged mismatch model-curves sensitivity test
 
 all: $(COSIM_LIB) layout merged
 
@@ -42,7 +42,7 @@ $(LAYOUT_GDS) &: layout/almond_layout.py
 DRAWN := almond_preamp2 almond_replica almond_output_stage
 merged: $(LAYOUT_GDS)
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice --schematic circuits/$$cell.sp || exit 1; done
 
 # pictures of doc/layout.rst, committed
 layout-figure:
@@ -52,10 +52,14 @@ layout-figure:
 device:
 	python3 benches/device/run_device.py $(BUILD)/device
 
-# 30 fixed-seed mismatch samples of the trim and link benches at tt, 4 and 12 mA, outside CI
+# 30 fixed-seed mismatch samples of the trim and link benches at tt, 4, 6.6 and 12 mA, outside CI
 JOBS ?= 8
-mismatch: $(COSIM_LIB)
-	signoff sim signoff/almond.toml link trim --corner tt --samples 30 -j $(JOBS) --out $(BUILD)/mismatch
+mismatch: all
+	signoff sim signoff/almond.toml link trim --corner tt --samples 30 --at imod=0.004,0.0066,0.012 -j $(JOBS) --out $(BUILD)/mismatch
+
+# the trim code's shift for a one-sigma draw of each matched device group, tt, 4 and 12 mA, outside CI
+sensitivity: all
+	signoff sim benches/sensitivity.toml sensitivity --corner tt --samples 0 --at imod=0.004,0.012 -j $(JOBS) --out $(BUILD)/sensitivity
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot

@@ -11,6 +11,8 @@ SAMPLES_PER_UI = 400
 MIN_ROWS = 16
 MIN_POINTS_PER_UI = 8
 MIN_BITS = 16
+PERIOD_CHECK_UI = 4
+PERIOD_TOLERANCE = 0.05
 
 
 class EyeError(ValueError):
@@ -152,8 +154,12 @@ def _mean_edge(segments, low, high, name):
     return float(np.mean(durations)), len(durations)
 
 
-def measure_eye(time, current, start, stop, unit_interval, modulation):
-    """Fold the current over [start, stop] at the UI and measure it (seconds and amperes)."""
+def measure_eye(time, current, start, stop, unit_interval, modulation, cyclic=False):
+    """Fold the current over [start, stop] at the UI and measure it (seconds and amperes).
+
+    With cyclic, the window is one period of a repeating pattern that also ran before it. The bit across the
+    window's ends is then joined from its two halves, so every bit and every edge of the period is read once.
+    """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if not (unit_interval > 0 and modulation > 0 and stop > start):
@@ -166,10 +172,12 @@ def measure_eye(time, current, start, stop, unit_interval, modulation):
     if bit_count < MIN_BITS:
         raise EyeError(f"eye window holds {bit_count} UI, at least {MIN_BITS} are needed")
     slack = 1e-3 * unit_interval
-    if time[0] > start + slack or time[-1] < stop - slack:
+    earliest = start - PERIOD_CHECK_UI * unit_interval if cyclic else start
+    if time[0] > earliest + slack or time[-1] < stop - slack:
         raise EyeError(
             f"waveform covers {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, "
             f"eye window is {start * 1e9:g} to {stop * 1e9:g} ns"
+            + (f" and needs {PERIOD_CHECK_UI} UI before it" if cyclic else "")
         )
     inside = int(np.count_nonzero((time >= start) & (time <= stop)))
     if inside < MIN_POINTS_PER_UI * bit_count:
@@ -177,17 +185,33 @@ def measure_eye(time, current, start, stop, unit_interval, modulation):
 
     # Uniform resampling
     step = unit_interval / SAMPLES_PER_UI
-    trace = np.interp(start + step * np.arange(bit_count * SAMPLES_PER_UI + 1), time, current)
+    samples = bit_count * SAMPLES_PER_UI
+    trace = np.interp(start + step * np.arange(samples if cyclic else samples + 1), time, current)
     low, high = np.percentile(trace, [5, 95])
     if not high > low:
         raise EyeError("the current does not switch in the eye window")
 
+    # Periodicity
+    # A window that is not one period of the pattern would join two unrelated halves of a bit without notice,
+    # so the last UIs of the window must repeat the UIs just before it.
+    if cyclic:
+        span = PERIOD_CHECK_UI * SAMPLES_PER_UI
+        before = np.interp(start - step * np.arange(span, 0, -1), time, current)
+        mismatch = float(np.abs(trace[-span:] - before).max()) / (high - low)
+        if mismatch > PERIOD_TOLERANCE:
+            raise EyeError(
+                f"the current is not periodic over the eye window: its last {PERIOD_CHECK_UI} UI differ from the "
+                f"{PERIOD_CHECK_UI} UI before it by {100 * mismatch:.1f}% of the swing"
+            )
+
     # Fold on the output's own bit boundaries
-    # The output lags the source by an unknown delay, so we fold on the mean phase of its midpoint crossings and
-    # keep only the bits that lie wholly in the window. One bit is lost when that phase is not zero.
+    # The output lags the source by an unknown delay, so we fold on the mean phase of its midpoint crossings.
+    # Without cyclic, we keep only the bits that lie wholly in the window, and one bit is lost when that phase
+    # is not zero.
     first = int(round(_boundary_phase(trace, (low + high) / 2))) % SAMPLES_PER_UI
-    used = (trace.size - 1 - first) // SAMPLES_PER_UI
-    folded = trace[first : first + used * SAMPLES_PER_UI].reshape(used, SAMPLES_PER_UI)
+    used = bit_count if cyclic else (trace.size - 1 - first) // SAMPLES_PER_UI
+    mode = "wrap" if cyclic else "raise"
+    folded = trace.take(first + np.arange(used * SAMPLES_PER_UI), mode=mode).reshape(used, SAMPLES_PER_UI)
 
     # Decisions and levels
     centre = SAMPLES_PER_UI // 2
@@ -205,12 +229,14 @@ def measure_eye(time, current, start, stop, unit_interval, modulation):
         raise EyeError("one level is not above zero level")
 
     # Transitions, each from one bit centre to the next
-    rising = np.nonzero(~bits[:-1] & bits[1:])[0]
-    falling = np.nonzero(bits[:-1] & ~bits[1:])[0]
+    following = np.roll(bits, -1) if cyclic else bits[1:]
+    leading = bits[: following.size]
+    rising = np.nonzero(~leading & following)[0]
+    falling = np.nonzero(leading & ~following)[0]
     if rising.size == 0 or falling.size == 0:
         raise EyeError("the eye window needs both rising and falling transitions")
-    offsets = first + centre + SAMPLES_PER_UI * np.arange(used - 1)
-    segments = trace[offsets[:, None] + np.arange(SAMPLES_PER_UI + 1)]
+    offsets = first + centre + SAMPLES_PER_UI * np.arange(following.size)
+    segments = trace.take(offsets[:, None] + np.arange(SAMPLES_PER_UI + 1), mode=mode)
     rise_segments = segments[rising]
     fall_segments = segments[falling]
 

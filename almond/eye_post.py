@@ -31,6 +31,7 @@ def main(arguments=None):
             stop=figures["eye_stop_ns"] * 1e-9,
             unit_interval=figures["ui_ps"] * 1e-12,
             modulation=figures["imod_ma"] * 1e-3,
+            cyclic=True,
         )
     except (EyeError, OSError) as error:
         print(f"eye_post: {error}", file=sys.stderr)

@@ -2,10 +2,18 @@
 
 import math
 import re
+from collections import namedtuple
 
 import numpy as np
 
 CODES = 32
+
+# Probed devices are found by drain, gate and source, however many instances they are drawn as.
+OUTPUT_NETS = ("out_p", "g_p", "tail")
+REPLICA_NETS = ("drep", "rail", "trep")
+
+Device = namedtuple("Device", "nodes model width")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class TrimError(ValueError):
@@ -113,3 +121,120 @@ def read_values(log, tag, names):
     if not all(math.isfinite(value) for value in values.values()):
         raise TrimError(f"log: {tag} line holds a value that is not finite: {values}")
     return values
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.lower())
+    if not found:
+        raise TrimError(f"netlist: {text!r} is not a number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def subcircuit_devices(text, name):
+    """Instances of one subcircuit of a SPICE netlist, as name: Device, names and nodes in lower case."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip().lower())
+    devices = None
+    for line in lines:
+        words = line.split()
+        if devices is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+                devices = {}
+            continue
+        if words[0] == ".ends":
+            return devices
+        if words[0] == ".subckt":
+            break
+        if words[0].startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words if "=" in word)
+            if len(positional) < 3:
+                raise TrimError(f"netlist: instance line {line!r} in {name} has no nodes")
+            width = spice_number(parameters["w"]) if "w" in parameters else None
+            devices[positional[0]] = Device(tuple(positional[1:-1]), positional[-1], width)
+    raise TrimError(f"netlist: no complete subcircuit {name}")
+
+
+def devices_on(devices, drain, gate, source):
+    """The MOS instances with that gate and that pair of diffusion nets, in name order."""
+    found = []
+    for name, device in devices.items():
+        if device.model.startswith("sg13_") and "mos" in device.model and len(device.nodes) == 4:
+            if device.nodes[1] == gate and {device.nodes[0], device.nodes[2]} == {drain, source}:
+                if device.width is None:
+                    raise TrimError(f"netlist: {name} has no width")
+                found.append(name)
+    return sorted(found)
+
+
+def overdrive(vgs, thresholds, currents):
+    """V_GS less the instances' vth weighted by their drain currents, for one device drawn as several."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if thresholds.ndim != 1 or thresholds.size == 0 or thresholds.shape != currents.shape:
+        raise TrimError("overdrive: need one vth and one current for each instance")
+    if not (math.isfinite(vgs) and np.all(np.isfinite(thresholds)) and np.all(np.isfinite(currents))):
+        raise TrimError("overdrive: a value is not finite")
+    if np.any(currents <= 0):
+        raise TrimError(f"overdrive: an instance carries no forward current ({currents})")
+    return float(vgs - np.sum(currents * thresholds) / np.sum(currents))
+
+
+def sweep_states(first=16):
+    """(code, polarity) of each hold of the sweep transient, one code or one polarity apart.
+
+    From first up to 31 at -1, down to 0 at +1, then up to first - 1 at -1, so that no step jumps
+    across the range and sets off the loops' slow settling.
+    """
+    return ([(code, -1) for code in range(first, CODES)] + [(code, 1) for code in reversed(range(CODES))]
+            + [(code, -1) for code in range(first)])
+
+
+def bit_of(code, bit):
+    return (code >> bit) & 1
+
+
+def hold_ends(count, hold, ramp):
+    """End of each hold, where the k-th hold follows a ramp that starts at k * (hold + ramp)."""
+    return [(step + 1) * (hold + ramp) for step in range(count)]
+
+
+def pwl_corners(levels, start, hold, ramp):
+    """(time, level) corners of a PWL source that starts at start and ramps to levels[k] before the k-th hold."""
+    points = [(0.0, start)]
+    previous = start
+    for step, level in enumerate(levels):
+        if level != previous:
+            begin = step * (hold + ramp)
+            if begin > 0:
+                points.append((begin, previous))
+            points.append((begin + ramp, level))
+            previous = level
+    return points
+
+
+def held_values(table, ends, settle, columns=("gate", "replica")):
+    """The columns at each hold's end, and their largest move over a hold's last settle seconds."""
+    time = np.asarray(table["time"], dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise TrimError("sweep transient: time does not rise from point to point")
+    if time[0] > 0:
+        raise TrimError(f"sweep transient: starts at {time[0]:.4g} s, not at the operating point")
+    if time[-1] < ends[-1] * (1 - 1e-9):
+        raise TrimError(f"sweep transient: runs to {time[-1]:.4g} s, the last hold ends at {ends[-1]:.4g} s")
+    if settle <= 0 or np.any(np.diff(np.concatenate([[0.0], ends])) <= settle):
+        raise TrimError("sweep transient: the settling window must lie inside every hold")
+    values, moved = {}, 0.0
+    for column in columns:
+        column_values = np.asarray(table[column], dtype=float)
+        final = np.interp(ends, time, column_values)
+        earlier = np.interp(ends - settle, time, column_values)
+        values[column] = final
+        moved = max(moved, float(np.max(np.abs(final - earlier))))
+    return values, moved

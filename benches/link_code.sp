@@ -1,4 +1,4 @@
-* Almond link bench with the trim code held from a parameter and DONE high, then one PRBS7 period
+* Almond link bench with the trim code held from a parameter and DONE high, then one pre-rolled PRBS7 period
 .include ../circuits/almond_top.sp
 .include include/vcsel.sp
 .include prbs7.inc
@@ -45,7 +45,7 @@ xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 do
 set num_threads=1
 save v(dvdd) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vdd) i(vsensep) i(vsensen)
 + v.xvcsel.vsense#branch v(imod_value) v(xdut.rail) v(xdut.swrep) v(xdut.vovn) v(xdut.xout.tail)
-tran 1n 3.75u 0 10n
+tran 1n 3.7628u 0 10n
 
 * code as seen at the pins
 let half = v(dvdd)[0] / 2
@@ -54,13 +54,13 @@ meas tran held_code find code at=3.55u
 echo "held_code = $&held_code"
 
 * supply current and off-side current in the holds
-meas tran idd avg i(vdd) from=3.61u to=3.70u
+meas tran idd avg i(vdd) from=3.6128u to=3.7144u
 let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
 * The average is taken as a charge over 10 ns, because meas avg fails when the step has grown so
 * far in the hold that only one time point lies in the window.
-meas tran off_dummy_charge integ i(vsensen) from=3.711u to=3.721u
-meas tran off_vcsel_charge integ i(vsensep) from=3.731u to=3.741u
+meas tran off_dummy_charge integ i(vsensen) from=3.7238u to=3.7338u
+meas tran off_vcsel_charge integ i(vsensep) from=3.7438u to=3.7538u
 let off_dummy = off_dummy_charge / 10n
 let off_vcsel = off_vcsel_charge / 10n
 let off_worse = max(abs(off_dummy), abs(off_vcsel))
@@ -70,12 +70,12 @@ let off_vcsel_pct = 100 * off_vcsel / v(imod_value)[0]
 echo "off_pct = $&off_pct"
 echo "off_dummy_pct = $&off_dummy_pct"
 echo "off_vcsel_pct = $&off_vcsel_pct"
-meas tran tail_min min v(xdut.xout.tail) from=3.61u to=3.70u
+meas tran tail_min min v(xdut.xout.tail) from=3.6128u to=3.7144u
 echo "tail_min_v = $&tail_min"
 
-* eye, read by the post script
-echo "eye_start_ns = 3606.4"
-echo "eye_stop_ns = 3701.6"
+* eye over one cyclic period of the pattern, read by the post script
+echo "eye_start_ns = 3612.8"
+echo "eye_stop_ns = 3714.4"
 echo "ui_ps = 800"
 let imod_ma = 1000 * v(imod_value)[0]
 echo "imod_ma = $&imod_ma"

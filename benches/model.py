@@ -267,7 +267,7 @@ def link(folder, corner):
         figures = read_log_figures(folder / "link.log", ("eye_start_ns", "eye_stop_ns", "ui_ps", "imod_ma"))
         time, current = read_waveform(folder / "link_wave.txt")
         return measure_eye(time, current, figures["eye_start_ns"] * 1e-9, figures["eye_stop_ns"] * 1e-9,
-                           figures["ui_ps"] * 1e-12, figures["imod_ma"] * 1e-3)
+                           figures["ui_ps"] * 1e-12, figures["imod_ma"] * 1e-3, cyclic=True)
     except (EyeError, OSError) as error:
         raise ModelError(f"link: {error}") from error
 

@@ -11,7 +11,7 @@ vin_n in_n 0 {rail - input_swing*(1 - state)}
 
 * VG_D from a diode of the current loop's size
 idiode vdd vg_d {idiode}
-xdiode vg_d vg_d 0 0 sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xdiode vg_d vg_d 0 0 sg13_hv_nmos w=20u l=3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 xdut in_p in_n g_p g_n swrep rail vg_d 0 almond_preamp2
 

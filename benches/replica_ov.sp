@@ -6,7 +6,7 @@ vvdd vdd 0 {vdd}
 vrail rail 0 {rail}
 vvtc vtc 0 {vtc}
 
-* IMSET from a reference unit of the output stage, 25/3 of it in the tail copy
+* IMSET from a reference unit of the output stage, 200/3 of it in the tail copy
 iimset vdd imset {imset}
 xrefc imset vtc tr 0 sg13_hv_nmos w=12u l=0.45u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 xreft tr imset 0 0 sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u

@@ -1,4 +1,4 @@
-"""Trim bench: the 32-code DC sweep against the output device's overdrive, then the calibration transient."""
+"""Trim bench: the settled gate swing of the 32 codes against the output device's overdrive, then the calibration."""
 
 import math
 import os
@@ -13,9 +13,27 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from almond.trim import CODES, TrimError, balance_point, best_code, code_error, code_swings, read_table, read_values  # noqa: E402
+from almond.trim import (  # noqa: E402
+    CODES, OUTPUT_NETS, REPLICA_NETS, TrimError, balance_point, best_code, bit_of, code_error, code_swings,
+    devices_on, held_values, hold_ends, overdrive, pwl_corners, read_table, read_values, subcircuit_devices,
+    sweep_states,
+)
 
 SETTLED_NS = 3550
+
+# sweep transient, each code held 200 ns after a 2 ns step
+HOLD = 200e-9
+RAMP = 2e-9
+SETTLE = 50e-9
+MAX_STEP = 20e-9
+MOST_SETTLING_LSB = 0.05
+SWING_DRIVE = 0.8
+BALANCE_CODE = 16
+COPY_WIDTH = 21e-6
+DATA_SOURCE = "vin srcp srcn dc 0"
+
+OUTPUT_STAGE = "xdut.xout"
+REPLICA = "xdut.xrep"
 
 DUT = """\
 .include {header}
@@ -62,22 +80,10 @@ wrdata balance.txt drive current_p current_n sense
 """
 
 SWEEP = """\
-* Almond trim bench, the balance point and the DC sweep of the 32 codes
+* Almond trim bench, the balance point and the 32 codes at both polarities
 {dut}
 {pins}
-* bench-owned reference of one segment's VCSEL-side device, at that device's node voltages, without mismatch
-erefd refd 0 outp 0 1
-erefg refg 0 xdut.g_p 0 1
-erefs refs 0 xdut.xout.tail 0 1
-xref refd refg refs 0 sg13_hv_nmos w=126u l=0.45u ng=12 mm_ok=0 as=27.09p ad=23.94p ps=152.16u pd=130.56u
-
-* M_REP's current from a copy at its node voltages, since the drawn replica has no device to probe. Under
-* mismatch the figure also carries M_REP's own offset.
-erepd repd 0 xdut.drep 0 1
-erepg repg 0 xdut.rail 0 1
-ereps reps 0 xdut.trep 0 1
-xrepref repd repg reps 0 sg13_hv_nmos w=21u l=0.45u ng=2 mm_ok=0 as=7.14p ad=3.99p ps=43.36u pd=21.76u
-
+{replica_copy}
 * The sense filter holds the VCSEL-side drain's balanced level through a symbol, so the sweep holds it too.
 vhold xdut.xsense.sense 0 dc {sense}
 
@@ -87,35 +93,38 @@ vhold xdut.xsense.sense 0 dc {sense}
 
 .control
 set num_threads=1
-alter vin dc = {balance}
-op
-let vgs = v(xdut.g_p) - v(xdut.xout.tail)
-let vth = @n.xref.nsg13_hv_nmos[vth]
-let tail = i(vsensep) + i(vsensen)
-let imbalance = i(vsensep) - i(vsensen)
-let gate_split = v(xdut.g_p) - v(xdut.g_n)
-let vds_out = v(outp) - v(xdut.xout.tail)
-let vds_rep = v(xdut.drep) - v(xdut.trep)
-let vds_th = v(xdut.dth) - v(xdut.trep)
-let rep = @n.xrepref.nsg13_hv_nmos[ids]
-let replica = v(xdut.rail) - v(xdut.vovn)
-let segments = v(segments)
-echo "balance segments=$&segments replica=$&replica vgs=$&vgs vth=$&vth tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th rep=$&rep"
 
-* every code at one polarity, then at the other, each point starting from the last
-dc vcode 0 31 1 vin -0.8 0.8 1.6
-let code = v(code)
-let drive = v(srcp) - v(srcn)
+* The codes step in a transient and not in a DC sweep. Each code flips a level shifter's latch, where
+* Newton from the last point failed and ngspice fell back on gmin stepping from zero, 2 to 5 s a point.
+* The transient's operating point is the balance point, so the probes read its first sample.
+save v(xdut.g_p) v(xdut.g_n) v(xdut.xout.tail) v(outp) v(xdut.drep) v(xdut.trep) v(xdut.dth) v(xdut.rail)
+save v(xdut.vovn) v(xdut.swrep) v(segments) i(vsensep) i(vsensen)
+{saves}
+tran 1n {stop} 0 {step}
+
+let vgs = v(xdut.g_p)[0] - v(xdut.xout.tail)[0]
+{probes}
+let tail = i(vsensep)[0] + i(vsensen)[0]
+let imbalance = i(vsensep)[0] - i(vsensen)[0]
+let gate_split = v(xdut.g_p)[0] - v(xdut.g_n)[0]
+let vds_out = v(outp)[0] - v(xdut.xout.tail)[0]
+let vds_rep = v(xdut.drep)[0] - v(xdut.trep)[0]
+let vds_th = v(xdut.dth)[0] - v(xdut.trep)[0]
+let replica = v(xdut.rail)[0] - v(xdut.vovn)[0]
+let segments = v(segments)[0]
+echo "balance segments=$&segments replica=$&replica vgs=$&vgs tail=$&tail imbalance=$&imbalance gate_split=$&gate_split vds_out=$&vds_out vds_rep=$&vds_rep vds_th=$&vds_th {echoes}"
+
 let gate = v(xdut.g_p)
 let replica = sqrt(2) * (v(xdut.rail) - v(xdut.swrep))
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata sweep.txt code drive gate replica
+wrdata sweep.txt gate replica
 .endc
 .end
 """
 
+# The model and sensitivity benches sweep VCODE through these pins.
 PINS = """\
 * logic pins through 1k, the code from VCODE (16 for the balance point) and DONE high
 vcode code 0 dc 16
@@ -133,6 +142,49 @@ vdone done_source 0 {{dvdd}}
 rdone done_source done 1k
 rclk cmp_clk 0 1k
 """
+
+REPLICA_COPY = """\
+* M_REP's current from a copy at its node voltages, since the netlist has no device on M_REP's nets
+erepd repd 0 xdut.drep 0 1
+erepg repg 0 xdut.rail 0 1
+ereps reps 0 xdut.trep 0 1
+xrepref repd repg reps 0 sg13_hv_nmos w={width}u l=0.45u ng=2 mm_ok=0 as=7.14p ad=3.99p ps=43.36u pd=21.76u
+"""
+
+
+def stepped_pins(states):
+    """Logic pins through 1k, code 16 at the operating point and DONE high, then the sweep's codes in turn."""
+    lines = ["* logic pins through 1k, code 16 at the operating point and DONE high, then the sweep's codes"]
+    for bit in range(5):
+        start = bit_of(BALANCE_CODE, bit)
+        levels = [bit_of(code, bit) for code, _ in states]
+        corners = pwl_text(pwl_corners(levels, start, HOLD, RAMP), "{{dvdd * {}}}")
+        lines += [f"vtrim{bit} trim{bit}_source 0 dc {{dvdd * {start}}} pwl({corners})",
+                  f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += ["vdone done_source 0 {dvdd}", "rdone done_source done 1k", "rclk cmp_clk 0 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl_text(corners, level="{}"):
+    return " ".join(f"{1e9 * time:.6g}n " + level.format(value) for time, value in corners)
+
+
+def probes(output_devices, replica_devices):
+    """Saves, control lines and echo fields for the output device's instances and M_REP's."""
+    saves, lines, fields = [], [], []
+    for name in output_devices:
+        for quantity in ("vth", "ids"):
+            vector = f"@n.{OUTPUT_STAGE}.{name}.nsg13_hv_nmos[{quantity}]"
+            saves.append(vector)
+            lines.append(f"let {quantity}_{name} = {vector}[0]")
+            fields.append(f"{quantity}_{name}=$&{quantity}_{name}")
+    replica = [f"@n.{REPLICA}.{name}.nsg13_hv_nmos[ids]" for name in replica_devices]
+    replica = replica or ["@n.xrepref.nsg13_hv_nmos[ids]"]
+    saves += replica
+    lines.append("let rep = " + " + ".join(f"{vector}[0]" for vector in replica))
+    fields.append("rep=$&rep")
+    return "\n".join(f"save {vector}" for vector in saves), "\n".join(lines), " ".join(fields)
+
 
 CALIBRATION = """\
 * Almond trim bench, calibration transient with idle data
@@ -170,10 +222,11 @@ def simulate(name, text, folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    dut = DUT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    dut = DUT.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT)
     try:
-        figures = measure(folder, dut)
-    except TrimError as error:
+        figures = measure(folder, dut, netlist.read_text())
+    except (TrimError, OSError) as error:
         sys.exit(f"trim: {error}")
     for name, value in figures:
         print(f"{name} = {value}")
@@ -184,26 +237,66 @@ def main():
         sys.exit(f"trim: swing at code 15 is only {ratio} of sqrt2 V_OV, so the sweep saw no real swing")
 
 
-def measure(folder, dut):
-    pins = PINS.format()
+def sweep_table(folder, states):
+    """The sweep's rows of code, drive, gate and replica at the end of each hold, and their largest late move."""
+    table = read_table(folder / "sweep.txt", ("time", "gate", "replica"))
+    held, settling = held_values(table, hold_ends(len(states), HOLD, RAMP), SETTLE)
+    rows = {
+        "code": np.array([code for code, _ in states]),
+        "drive": np.array([sign * SWING_DRIVE for _, sign in states]),
+        "gate": held["gate"],
+        "replica": held["replica"],
+    }
+    return rows, settling
+
+
+def measure(folder, dut, netlist):
+    # the output device's instances and M_REP's, by their nets in the simulated netlist
+    stage = subcircuit_devices(netlist, "almond_output_stage")
+    output_devices = devices_on(stage, *OUTPUT_NETS)
+    if not output_devices:
+        raise TrimError(f"netlist: almond_output_stage has no device on {', '.join(OUTPUT_NETS)}")
+    output_width = sum(stage[name].width for name in output_devices)
+    replica = subcircuit_devices(netlist, "almond_replica")
+    replica_devices = devices_on(replica, *REPLICA_NETS)
+    replica_width = sum(replica[name].width for name in replica_devices) if replica_devices else COPY_WIDTH
 
     # balance: equal drain currents, found by the floating data source
-    simulate("balance", BALANCE.format(dut=dut, pins=pins), folder)
+    simulate("balance", BALANCE.format(dut=dut, pins=PINS.format()), folder)
     sweep = read_table(folder / "balance.txt", ("drive", "current_p", "current_n", "sense"))
     drive = balance_point(sweep["drive"], sweep["current_p"], sweep["current_n"])
     sense = float(np.interp(drive, sweep["drive"], sweep["sense"]))
 
     # overdrive at balance, then both polarities of every code
-    log = simulate("sweep", SWEEP.format(dut=dut, pins=pins, balance=drive, sense=sense), folder)
-    point = read_values(log, "balance", ("replica", "vgs", "vth", "tail", "imbalance", "gate_split", "vds_out", "vds_rep", "vds_th", "rep", "segments"))
-    swings, replicas = code_swings(read_table(folder / "sweep.txt", ("code", "drive", "gate", "replica")))
+    states = sweep_states(BALANCE_CODE)
+    source = pwl_corners([sign * SWING_DRIVE for _, sign in states], drive, HOLD, RAMP)
+    saves, probe_lines, probe_fields = probes(output_devices, replica_devices)
+    copy = "" if replica_devices else REPLICA_COPY.format(width=f"{1e6 * COPY_WIDTH:g}")
+    stop = hold_ends(len(states), HOLD, RAMP)[-1]
+    if DATA_SOURCE not in dut:
+        raise TrimError(f"the bench circuit has no line {DATA_SOURCE!r} to step")
+    stepped = dut.replace(DATA_SOURCE, f"vin srcp srcn dc {drive:.9g} pwl({pwl_text(source, '{:.9g}')})")
+    deck = SWEEP.format(dut=stepped, pins=stepped_pins(states), sense=sense, saves=saves, probes=probe_lines,
+                        echoes=probe_fields, replica_copy=copy, stop=f"{1e9 * stop:.6g}n",
+                        step=f"{1e9 * MAX_STEP:.6g}n")
+    log = simulate("sweep", deck, folder)
+    instances = [f"{quantity}_{name}" for name in output_devices for quantity in ("vth", "ids")]
+    point = read_values(log, "balance", ("replica", "vgs", "tail", "imbalance", "gate_split", "vds_out", "vds_rep",
+                                         "vds_th", "rep", "segments", *instances))
+    table, settling = sweep_table(folder, states)
+    swings, replicas = code_swings(table, SWING_DRIVE)
 
-    overdrive = point["vgs"] - point["vth"]
-    target = math.sqrt(2) * overdrive
+    thresholds = [point[f"vth_{name}"] for name in output_devices]
+    currents = [point[f"ids_{name}"] for name in output_devices]
+    truth = overdrive(point["vgs"], thresholds, currents)
+    target = math.sqrt(2) * truth
     best = best_code(swings, target)
     lsb = (swings[-1] - swings[0]) / (CODES - 1)
     if lsb <= 0:
         raise TrimError(f"the swing does not rise with the code ({swings[0]:.4f} V at 0, {swings[-1]:.4f} V at 31)")
+    if settling / lsb > MOST_SETTLING_LSB:
+        raise TrimError(f"the sweep moved {settling / lsb:.3f} LSB over the last {1e9 * SETTLE:.0f} ns of a hold, "
+                        f"more than {MOST_SETTLING_LSB}, so it had not settled")
 
     # calibration; signoff fills in $ROOT only in its own decks
     logic = (ROOT / "benches/include/calibration.sp").read_text().replace("$ROOT", str(ROOT))
@@ -212,6 +305,10 @@ def measure(folder, dut):
     if calibrated["done"] != 1:
         raise TrimError("calibration had not finished when the run ended")
     error = code_error(int(calibrated["code"]), best)
+
+    # M_REP's current density against the VCSEL-side device's at balance
+    replica_density = point["rep"] / replica_width
+    output_density = point["tail"] / (2 * point["segments"]) / output_width
 
     figures = [
         ("balance_drive_mv", f"{1000 * drive:.3f}"),
@@ -222,9 +319,10 @@ def measure(folder, dut):
         ("vds_th_v", f"{point['vds_th']:.4f}"),
         ("vds_rep_error_mv", f"{1000 * (point['vds_rep'] - point['vds_out']):.1f}"),
         ("vds_th_error_mv", f"{1000 * (point['vds_th'] - point['vds_out']):.1f}"),
-        ("v_ov_mv", f"{1000 * overdrive:.3f}"),
+        ("v_ov_mv", f"{1000 * truth:.3f}"),
+        ("vth_spread_mv", f"{1000 * (max(thresholds) - min(thresholds)):.3f}"),
         ("replica_v_ov_mv", f"{1000 * point['replica']:.3f}"),
-        ("replica_error_pct", f"{100 * (point['replica'] / overdrive - 1):.3f}"),
+        ("replica_error_pct", f"{100 * (point['replica'] / truth - 1):.3f}"),
         ("target_swing_mv", f"{1000 * target:.3f}"),
     ]
     for code in range(CODES):
@@ -232,8 +330,11 @@ def measure(folder, dut):
         figures.append((f"replica_code{code}_mv", f"{1000 * replicas[code]:.3f}"))
     figures += [
         ("lsb_mv", f"{1000 * lsb:.4f}"),
+        ("sweep_settling_lsb", f"{settling / lsb:.4f}"),
         ("swing_replica_error_lsb", f"{max(abs(r - s) for r, s in zip(replicas, swings)) / lsb:.3f}"),
-        ("rep_current_error_pct", f"{100 * (point['rep'] / (point['tail'] / (12 * point['segments'])) - 1):.3f}"),
+        ("rep_current_error_pct", f"{100 * (replica_density / output_density - 1):.3f}"),
+        ("output_instances", f"{len(output_devices)}"),
+        ("rep_instances", f"{len(replica_devices)}"),
         ("best_code", f"{best}"),
         ("final_code", f"{int(calibrated['code'])}"),
         ("code_error_signed_lsb", f"{error}"),

@@ -20,11 +20,21 @@ Xbuffer2_p clock_high clock_mid VDD VDD sg13_hv_pmos w=6u l=0.45u ng=2 as=2.04p 
 Xbuffer2_n clock_high clock_mid VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ drives the tail and four reset gates
 Xwire_clock clock_high VSS cparasitic c=20f
 
+* input filters, alike on both sides
+* The latch still kicks both inputs by about 20 mV through the pre-amplifier's gates. SWREP is a resistor tap
+* and VOVN a loop output with M_TH's gates on it, so the two recovered differently, and with M_TH at 528u the
+* comparator decided as if it had 5 mV of offset. Behind 2k each, the kick sees the two local capacitors. With 10k
+* the comparator bench found 1 mV of hysteresis in two of 20 samples, and capacitors alone broke the search.
+Xfilter_rp SWREP SWREP_IN VSS rppd w=0.5u l=4u $ 2k
+Xfilter_cp SWREP_IN VSS cap_cmim w=25u l=25u $ 0.94 pF
+Xfilter_rn VOVN VOVN_IN VSS rppd w=0.5u l=4u $ 2k
+Xfilter_cn VOVN_IN VSS cap_cmim w=25u l=25u $ 0.94 pF
+
 * static pre-amplifier
 * It is always on, so SWREP and VOVN see no charge when the latch fires. Without it the tail's
 * kick pulled VOVN from 1.8 to 1.0 V through M_TH's few kohm, and every decision was lost.
-Xpre_p pre_n SWREP pre_tail VSS sg13_hv_nmos w=256u l=8u ng=32 as=51.04p ad=48.64p ps=284.8u pd=268.2u $ 0.15 mV vth sigma, sets the offset
-Xpre_n pre_p VOVN pre_tail VSS sg13_hv_nmos w=256u l=8u ng=32 as=51.04p ad=48.64p ps=284.8u pd=268.2u $ 0.15 mV vth sigma, sets the offset
+Xpre_p pre_n SWREP_IN pre_tail VSS sg13_hv_nmos w=256u l=8u ng=32 as=51.04p ad=48.64p ps=284.8u pd=268.2u $ 0.15 mV vth sigma, sets the offset
+Xpre_n pre_p VOVN_IN pre_tail VSS sg13_hv_nmos w=256u l=8u ng=32 as=51.04p ad=48.64p ps=284.8u pd=268.2u $ 0.15 mV vth sigma, sets the offset
 Xpre_tail pre_tail IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 50 uA, 25 uA a side
 Xpre_load_p VDD pre_p VSS rppd w=0.5u l=80u $ 40k, 1 V below VDD, gain near 20
 Xpre_load_n VDD pre_n VSS rppd w=0.5u l=80u $ 40k, 1 V below VDD, gain near 20

@@ -5,17 +5,179 @@
 * 126u a side puts the 4 mA eye on half the tail capacitance of one 252u pair and keeps the off side
 * near 2% of I_M at ss_hot. The VCSEL side is 10% wider than the dummy side, because the VCSEL network
 * loads OUT_P more than the cascode loads DUM. Its fingers are M_REP's 10.5u.
-xmp OUT_P G_P TAIL VSS sg13_hv_nmos w=126u l=0.45u ng=12 as=27.09p ad=23.94p ps=152.16u pd=130.56u
-xmn DUM G_N TAIL VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+* Both the VCSEL side and the tail are drawn as arrays, and split here into instances, because the kit
+* draws each instance's length on its own. Each instance carries its share of the array's junctions.
+xmpa OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpb OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpc OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpd OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpe OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpf OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpg OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmph OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpi OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpj OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpk OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmpl OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmn_1 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_2 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_3 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_4 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_5 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_6 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_7 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_8 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_9 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_10 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn_11 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
 xmtc TAIL VTB TB VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xmt TB IMSET VSS VSS sg13_hv_nmos w=1800u l=0.5u ng=300 as=343.8p ad=342p ps=1926.6u pd=1914u
+xmt_1 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_2 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_3 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_4 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_5 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_6 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_7 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_8 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_9 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_10 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_11 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_12 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_13 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_14 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_15 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_16 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_17 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_18 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_19 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_20 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_21 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_22 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_23 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_24 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_25 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_26 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_27 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_28 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_29 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_30 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_31 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_32 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_33 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_34 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_35 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_36 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_37 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_38 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_39 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_40 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_41 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_42 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_43 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_44 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_45 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_46 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_47 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_48 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_49 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_50 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_51 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_52 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_53 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_54 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_55 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_56 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_57 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_58 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_59 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_60 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
 
 * segment 1, on from range 1 up
 * Its gates load G_P and G_N in every range. Idle, its cascode gate is held at VSS and the tail floats.
-xmp1 OUT_P G_P TAIL1 VSS sg13_hv_nmos w=126u l=0.45u ng=12 as=27.09p ad=23.94p ps=152.16u pd=130.56u
-xmn1 DUM G_N TAIL1 VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+xmp1a OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1b OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1c OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1d OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1e OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1f OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1g OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1h OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1i OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1j OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1k OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmp1l OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
+xmn1_1 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_2 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_3 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_4 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_5 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_6 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_7 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_8 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_9 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_10 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1_11 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
 xmtc1 TAIL1 VTB1 TB1 VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xmt1 TB1 IMSET VSS VSS sg13_hv_nmos w=1800u l=0.5u ng=300 as=343.8p ad=342p ps=1926.6u pd=1914u
+xmt1_1 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_2 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_3 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_4 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_5 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_6 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_7 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_8 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_9 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_10 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_11 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_12 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_13 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_14 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_15 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_16 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_17 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_18 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_19 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_20 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_21 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_22 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_23 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_24 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_25 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_26 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_27 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_28 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_29 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_30 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_31 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_32 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_33 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_34 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_35 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_36 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_37 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_38 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_39 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_40 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_41 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_42 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_43 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_44 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_45 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_46 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_47 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_48 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_49 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_50 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_51 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_52 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_53 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_54 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_55 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_56 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_57 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_58 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_59 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_60 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
 
 * segment 1 cascode gate, passed when either range bit is high
 xsg1a VTB RANGE0_H VTB1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -40,8 +202,8 @@ xmtr1 TR1 IMSET VSS VSS sg13_hv_nmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.4
 * tail cascode bias from one bottom finger's current
 * MCB at four times that current puts TB near 0.3 V at the top of each range.
 xmtb PB IMSET VSS VSS sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpb PB PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpc VTB PB VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmbd PB PB VDD VDD sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmbm VTB PB VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmcb VTB VTB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * reference servo

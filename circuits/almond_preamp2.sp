@@ -2,68 +2,162 @@
 .subckt almond_preamp2 IN_P IN_N G_P G_N SWREP RAIL VG_D VSS
 
 * driver pair, 41 units
-* 205u switches fully on PRE1's 0.6 V swing
-xm1 G_N IN_P TAIL VSS sg13_hv_nmos w=205u l=0.45u ng=41 as=39.7p ad=39.7p ps=225.9u pd=225.9u
-xm2 G_P IN_N TAIL VSS sg13_hv_nmos w=205u l=0.45u ng=41 as=39.7p ad=39.7p ps=225.9u pd=225.9u
+* 205u switches fully on PRE1's 0.6 V swing. Each finger is an instance of its own, so that the kit's
+* length draw averages over 41.
+xm1_1 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_2 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_3 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_4 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_5 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_6 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_7 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_8 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_9 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_10 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_11 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_12 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_13 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_14 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_15 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_16 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_17 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_18 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_19 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_20 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_21 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_22 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_23 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_24 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_25 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_26 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_27 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_28 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_29 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_30 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_31 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_32 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_33 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_34 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_35 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_36 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_37 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_38 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_39 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_40 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm1_41 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_1 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_2 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_3 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_4 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_5 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_6 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_7 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_8 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_9 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_10 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_11 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_12 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_13 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_14 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_15 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_16 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_17 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_18 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_19 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_20 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_21 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_22 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_23 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_24 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_25 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_26 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_27 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_28 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_29 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_30 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_31 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_32 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_33 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_34 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_35 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_36 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_37 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_38 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_39 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_40 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+xm2_41 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
 
 * loads R_L, 5 rsil units of 28.8 ohm to RAIL
-xrp1 RAIL RP1 VSS rsil w=2u l=7u
-xrp2 RP1 RP2 VSS rsil w=2u l=7u
-xrp3 RP2 RP3 VSS rsil w=2u l=7u
-xrp4 RP3 RP4 VSS rsil w=2u l=7u
-xrp5 RP4 G_P VSS rsil w=2u l=7u
-xrn1 RAIL RN1 VSS rsil w=2u l=7u
-xrn2 RN1 RN2 VSS rsil w=2u l=7u
-xrn3 RN2 RN3 VSS rsil w=2u l=7u
-xrn4 RN3 RN4 VSS rsil w=2u l=7u
-xrn5 RN4 G_N VSS rsil w=2u l=7u
+xrp1 RAIL RP1 VSS rsil w=4u l=15.22u
+xrp2 RP1 RP2 VSS rsil w=4u l=15.22u
+xrp3 RP2 RP3 VSS rsil w=4u l=15.22u
+xrp4 RP3 RP4 VSS rsil w=4u l=15.22u
+xrp5 RP4 G_P VSS rsil w=4u l=15.22u
+xrn1 RAIL RN1 VSS rsil w=4u l=15.22u
+xrn2 RN1 RN2 VSS rsil w=4u l=15.22u
+xrn3 RN2 RN3 VSS rsil w=4u l=15.22u
+xrn4 RN3 RN4 VSS rsil w=4u l=15.22u
+xrn5 RN4 G_N VSS rsil w=4u l=15.22u
 
 * tail slave, 41 units of VG_D's diode
-xmt TAIL VG_D VSS VSS sg13_hv_nmos w=410u l=1u ng=41 as=79.4p ad=79.4p ps=435.9u pd=435.9u
+* L = 3u, because at 1u the swing replica's tail against this one alone was 0.6% sigma of the swing.
+* The 41 units are drawn as 40 fingers of 10.25u, so that the slave splits into eight equal instances.
+xmt_a TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_b TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_c TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_d TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_e TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_f TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_g TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
+xmt_h TAIL VG_D VSS VSS sg13_hv_nmos w=51.25u l=3u ng=5 as=11.28p ad=11.28p ps=63.7u pd=63.7u
 
 * swing replica, 5 of the 41 units of one half, fully on
 * Its load is 41 units, so it drops the full swing, and SWREP is tapped 29 units down.
 xmr DREP RAIL TREP2 VSS sg13_hv_nmos w=25u l=0.45u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-xmrt TREP2 VG_D VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-xrr1 RAIL RR1 VSS rsil w=2u l=7u
-xrr2 RR1 RR2 VSS rsil w=2u l=7u
-xrr3 RR2 RR3 VSS rsil w=2u l=7u
-xrr4 RR3 RR4 VSS rsil w=2u l=7u
-xrr5 RR4 RR5 VSS rsil w=2u l=7u
-xrr6 RR5 RR6 VSS rsil w=2u l=7u
-xrr7 RR6 RR7 VSS rsil w=2u l=7u
-xrr8 RR7 RR8 VSS rsil w=2u l=7u
-xrr9 RR8 RR9 VSS rsil w=2u l=7u
-xrr10 RR9 RR10 VSS rsil w=2u l=7u
-xrr11 RR10 RR11 VSS rsil w=2u l=7u
-xrr12 RR11 RR12 VSS rsil w=2u l=7u
-xrr13 RR12 RR13 VSS rsil w=2u l=7u
-xrr14 RR13 RR14 VSS rsil w=2u l=7u
-xrr15 RR14 RR15 VSS rsil w=2u l=7u
-xrr16 RR15 RR16 VSS rsil w=2u l=7u
-xrr17 RR16 RR17 VSS rsil w=2u l=7u
-xrr18 RR17 RR18 VSS rsil w=2u l=7u
-xrr19 RR18 RR19 VSS rsil w=2u l=7u
-xrr20 RR19 RR20 VSS rsil w=2u l=7u
-xrr21 RR20 RR21 VSS rsil w=2u l=7u
-xrr22 RR21 RR22 VSS rsil w=2u l=7u
-xrr23 RR22 RR23 VSS rsil w=2u l=7u
-xrr24 RR23 RR24 VSS rsil w=2u l=7u
-xrr25 RR24 RR25 VSS rsil w=2u l=7u
-xrr26 RR25 RR26 VSS rsil w=2u l=7u
-xrr27 RR26 RR27 VSS rsil w=2u l=7u
-xrr28 RR27 RR28 VSS rsil w=2u l=7u
-xrr29 RR28 SWREP VSS rsil w=2u l=7u
-xrr30 SWREP RR30 VSS rsil w=2u l=7u
-xrr31 RR30 RR31 VSS rsil w=2u l=7u
-xrr32 RR31 RR32 VSS rsil w=2u l=7u
-xrr33 RR32 RR33 VSS rsil w=2u l=7u
-xrr34 RR33 RR34 VSS rsil w=2u l=7u
-xrr35 RR34 RR35 VSS rsil w=2u l=7u
-xrr36 RR35 RR36 VSS rsil w=2u l=7u
-xrr37 RR36 RR37 VSS rsil w=2u l=7u
-xrr38 RR37 RR38 VSS rsil w=2u l=7u
-xrr39 RR38 RR39 VSS rsil w=2u l=7u
-xrr40 RR39 RR40 VSS rsil w=2u l=7u
-xrr41 RR40 DREP VSS rsil w=2u l=7u
+xmrt_a TREP2 VG_D VSS VSS sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrt_b TREP2 VG_D VSS VSS sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrt_c TREP2 VG_D VSS VSS sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrt_d TREP2 VG_D VSS VSS sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrt_e TREP2 VG_D VSS VSS sg13_hv_nmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrr1 RAIL RR1 VSS rsil w=4u l=15.22u
+xrr2 RR1 RR2 VSS rsil w=4u l=15.22u
+xrr3 RR2 RR3 VSS rsil w=4u l=15.22u
+xrr4 RR3 RR4 VSS rsil w=4u l=15.22u
+xrr5 RR4 RR5 VSS rsil w=4u l=15.22u
+xrr6 RR5 RR6 VSS rsil w=4u l=15.22u
+xrr7 RR6 RR7 VSS rsil w=4u l=15.22u
+xrr8 RR7 RR8 VSS rsil w=4u l=15.22u
+xrr9 RR8 RR9 VSS rsil w=4u l=15.22u
+xrr10 RR9 RR10 VSS rsil w=4u l=15.22u
+xrr11 RR10 RR11 VSS rsil w=4u l=15.22u
+xrr12 RR11 RR12 VSS rsil w=4u l=15.22u
+xrr13 RR12 RR13 VSS rsil w=4u l=15.22u
+xrr14 RR13 RR14 VSS rsil w=4u l=15.22u
+xrr15 RR14 RR15 VSS rsil w=4u l=15.22u
+xrr16 RR15 RR16 VSS rsil w=4u l=15.22u
+xrr17 RR16 RR17 VSS rsil w=4u l=15.22u
+xrr18 RR17 RR18 VSS rsil w=4u l=15.22u
+xrr19 RR18 RR19 VSS rsil w=4u l=15.22u
+xrr20 RR19 RR20 VSS rsil w=4u l=15.22u
+xrr21 RR20 RR21 VSS rsil w=4u l=15.22u
+xrr22 RR21 RR22 VSS rsil w=4u l=15.22u
+xrr23 RR22 RR23 VSS rsil w=4u l=15.22u
+xrr24 RR23 RR24 VSS rsil w=4u l=15.22u
+xrr25 RR24 RR25 VSS rsil w=4u l=15.22u
+xrr26 RR25 RR26 VSS rsil w=4u l=15.22u
+xrr27 RR26 RR27 VSS rsil w=4u l=15.22u
+xrr28 RR27 RR28 VSS rsil w=4u l=15.22u
+xrr29 RR28 SWREP VSS rsil w=4u l=15.22u
+xrr30 SWREP RR30 VSS rsil w=4u l=15.22u
+xrr31 RR30 RR31 VSS rsil w=4u l=15.22u
+xrr32 RR31 RR32 VSS rsil w=4u l=15.22u
+xrr33 RR32 RR33 VSS rsil w=4u l=15.22u
+xrr34 RR33 RR34 VSS rsil w=4u l=15.22u
+xrr35 RR34 RR35 VSS rsil w=4u l=15.22u
+xrr36 RR35 RR36 VSS rsil w=4u l=15.22u
+xrr37 RR36 RR37 VSS rsil w=4u l=15.22u
+xrr38 RR37 RR38 VSS rsil w=4u l=15.22u
+xrr39 RR38 RR39 VSS rsil w=4u l=15.22u
+xrr40 RR39 RR40 VSS rsil w=4u l=15.22u
+xrr41 RR40 DREP VSS rsil w=4u l=15.22u
 .ends almond_preamp2

@@ -1,30 +1,146 @@
 * Almond replica V_GS - V_TH generator
 .subckt almond_replica RAIL TREP VOVN DREP DTH VCG IMSET VTC VPTH VNTH VDD VSS
 
-* replica of one segment's VCSEL-side device
-* A sixth of its width at a twelfth of its segment's tail puts it at that device's balanced current density
-* in every range. Its fingers are the output device's 10.5u, because the current density of the kit's
-* device depends on the finger width.
-xmrep DREP RAIL TREP VSS sg13_hv_nmos w=21u l=0.45u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u
+* replica of one segment's VCSEL-side device, 16 single fingers
+* 4/3 of that device's width at 2/3 of its segment's tail puts it at the device's balanced current density in
+* every range. Its fingers are the output device's 10.5u, because the current density of the kit's device
+* depends on the finger width. The kit draws each instance's length on its own, and M_REP's V_GS moves by about
+* 1.2 LSB at 4 mA for a 3 nm longer gate, so M_REP is 16 instances and not one device of 16 fingers.
+xmrep1 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep2 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep3 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep4 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep5 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep6 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep7 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep8 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep9 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep10 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep11 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep12 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep13 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep14 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep15 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
+xmrep16 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p ps=12.23u pd=10.88u
 
 * replica cascode, its gate from the drain amplifier
-* Wide, so its V_GS stays near 1.1 V and the amplifier can still lift DREP to 1.45 V at 3.0 V.
-xmrepc VDD VCG DREP VSS sg13_hv_nmos w=220u l=0.45u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u
+* Eight times the old cascode for eight times the current, so its V_GS stays near 1.1 V and the amplifier can
+* still lift DREP to 1.45 V at 3.0 V.
+xmrepc VDD VCG DREP VSS sg13_hv_nmos w=1760u l=0.45u ng=176 as=337.4p ad=334.4p ps=1847.5u pd=1826.9u
 
-* tail copy, 1/12 of one output segment's tail
-* 25 of a segment's 300 bottom fingers. Its cascode sits on the reference cascodes' gate at their density,
-* so TBR follows TR and the copy carries what the reference says a segment carries.
-xmtcr TREP VTC TBR VSS sg13_hv_nmos w=100u l=0.45u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u
-xmtr TBR IMSET VSS VSS sg13_hv_nmos w=150u l=0.5u ng=25 as=29.4p ad=29.4p ps=165.8u pd=165.8u
+* tail copy, 2/3 of one output segment's tail
+* 200 of a segment's 300 bottom fingers, as 40 instances of 5 for the same reason as M_REP. Its cascode sits on
+* the reference cascodes' gate at their density, so TBR follows TR and the copy carries what the reference says
+* a segment carries.
+xmtcr TREP VTC TBR VSS sg13_hv_nmos w=800u l=0.45u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
+xmtr1 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr2 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr3 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr4 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr5 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr6 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr7 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr8 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr9 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr10 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr11 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr12 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr13 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr14 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr15 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr16 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr17 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr18 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr19 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr20 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr21 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr22 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr23 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr24 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr25 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr26 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr27 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr28 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr29 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr30 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr31 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr32 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr33 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr34 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr35 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr36 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr37 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr38 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr39 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr40 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
 
 * threshold device, a regulated diode
-* M_REP's length at four times its area. Its gate comes from the diode amplifier, which holds DTH at DREP,
-* so M_TH has the VCSEL-side device's balanced V_DS and not its own V_GS.
-xmth DTH VOVN TREP VSS sg13_hv_nmos w=88u l=0.45u ng=8 as=20.02p ad=16.72p ps=113.6u pd=91.04u
-xmthp DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* M_REP's length, 48 single 11u fingers. Its gate comes from the diode amplifier, which holds DTH at
+* DREP, so M_TH has the VCSEL-side device's balanced V_DS and not its own V_GS.
+xmth1 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth2 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth3 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth4 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth5 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth6 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth7 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth8 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth9 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth10 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth11 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth12 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth13 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth14 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth15 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth16 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth17 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth18 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth19 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth20 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth21 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth22 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth23 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth24 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth25 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth26 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth27 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth28 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth29 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth30 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth31 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth32 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth33 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth34 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth35 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth36 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth37 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth38 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth39 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth40 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth41 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth42 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth43 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth44 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth45 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth46 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth47 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth48 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+
+* M_TH's bias, one source and one sink per 88u of M_TH
+xmthp1 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmthp2 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmthp3 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmthp4 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmthp5 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmthp6 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M_TH's own sink
 * Takes M_TH's current back out of TREP, so M_REP carries the whole tail copy.
-xmths TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths1 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths2 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths3 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths4 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths5 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmths6 TREP VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 .ends almond_replica

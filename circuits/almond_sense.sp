@@ -11,7 +11,7 @@ xcs SENSE VSS cap_cmim w=20u l=20u
 * half the swing above that device's drain. 5 units of PRE2's tail through 18 of R_L's rsil units give
 * 0.44 of the swing, a little under half, because the output devices' lower source raises their tail by about
 * 5% of the swing through the body effect.
-xmk SHIFT VG_D VSS VSS sg13_hv_nmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xmk SHIFT VG_D VSS VSS sg13_hv_nmos w=50u l=3u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 xrk1 DREP RK1 VSS rsil w=2u l=7u
 xrk2 RK1 RK2 VSS rsil w=2u l=7u
 xrk3 RK2 RK3 VSS rsil w=2u l=7u

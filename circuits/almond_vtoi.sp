@@ -53,7 +53,7 @@ xdh VDD DNL DH VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * The diode is 2 units of PRE2's tail, so PRE2 runs at 20.5 times this current.
 xmps SUM SUM VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xmpo VG_D SUM VDD VDD sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmdg VG_D VG_D VSS VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmdg VG_D VG_D VSS VSS sg13_hv_nmos w=20u l=3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * level shifters from DVDD
 xls0 TRIM0 T0H T0L VDD DVDD VSS almond_vtoi_shift

@@ -337,3 +337,65 @@ At ss_hot, 12 mA the start-up bench settled in 4.76 us against the 5 us limit, a
 4.94 us. Until about 4.8 us the start-up follower held VTC a threshold below VTB while the servo's output climbed at
 about 0.4 V/us into its two 57.7u squares. With one square the start-up takes 2.88 us there (startup bench,
 schematic), and the servo's phase margin falls from 87 to 84 degrees.
+
+One length draw for a whole matched device
+-------------------------------------------
+The 30-sample run gave a trim code error of 2.0 LSB sigma at 4 mA, and doubling M_REP's width changed nothing. The
+kit draws each instance's length and width with 3 nm sigma whatever its area or finger count, and its threshold
+term alone scales with area. At L = 0.45 um a 3 nm longer gate moved the code by 1.2 LSB through M_REP and by 0.8
+LSB through M_TH (sensitivity bench, tt, 4 mA), so a matched device of one instance cannot get better than that.
+Matched devices are now several instances (M_REP 16, M_TH 24, the tail copy 20, each output segment's tail 30 and
+VCSEL-side device 12, PRE2's tail slave 8 and the swing replica's tail 5), and ``layout/merge_fingers.py`` deals the
+drawn fingers back to those instances by name, so the extracted netlist draws them apart too.
+
+Comparator offset from VOVN's capacitance
+-----------------------------------------
+With M_TH six times larger, every search at tt ended two codes above the sweep's best, while the DC figures said the
+replica was right. The latch kicks both comparator inputs by about 20 mV through the pre-amplifier's gates. SWREP is
+a resistor tap and recovers at once, but VOVN now carries M_TH's 528u of gate and recovered more slowly, and the
+comparator decided as if it had about 5 mV of offset. Each input now passes through 2k and a 0.94 pF capacitor of
+its own, so the kick sees the same local impedance on both sides. With 10k the comparator bench showed about 1 mV of
+hysteresis in two of 20 samples, and capacitors without the resistors broke the search.
+
+Swing replica finger width
+--------------------------
+Splitting the swing replica's tail into four 12.5u fingers, against the tail slave's 10.25u fingers, moved its
+nominal error from 0 to +0.37% at every corner, because the hv NMOS current per width still depends on the finger
+width at this size. The replica's tail is five 10u single-finger instances, which leaves -0.015%.
+
+Longer mirror units in M_TH's bias
+----------------------------------
+Longer NMOS mirror units in M_TH's bias chain cut their mismatch term, but raised NC. At 10u/40u MB left saturation
+at 85 C (bias -18% at ss_hot), and even at 10u/20u the 1 ms supply ramp at ss_cold, 4 mA stopped on a time step too
+small in the PNP Q1. Those sizes were withdrawn.
+
+Trim sweep restarting gmin stepping at every code
+-------------------------------------------------
+The trim bench's 32-code DC sweep took 2 to 5 s a point. Each code flips a level-shifter latch in almond_vtoi, which
+Newton cannot cross from the previous point, so ngspice went back to gmin stepping from zero at all 65 points. The
+codes now step in one transient from the balance point, each held 200 ns and one code or one polarity away from the
+last, and the bench fails if a hold still moves by more than 0.05 LSB in its last 50 ns. A first order that wrapped
+from code 31 to 0 left a slow tail of 0.08 LSB. The bench now takes 38 to 42% of its former CPU time (tt, 4 mA and
+ss_hot, 12 mA, schematic, run side by side).
+
+Start-up fault judged by noise
+------------------------------
+With the bias start-up device MS1 removed, M_TH's bias stayed at zero current, and the old start-up bench failed
+only because VOVN wandered by about 20 uV near 0 V, outside 1% of its own final value. A circuit stuck at ordinary
+levels would have passed. The bench now judges RAIL - TREP, PRE2's tail and M_TH's current against an operating
+point that it works out itself, and a case that ends outside those windows reads 1000 us.
+
+Slow supply ramp stopped in the bias PNP
+----------------------------------------
+On the new 1 ms supply ramp the transient stopped on a time step too small in almond_bias's PNP Q1 near 2 V of VDD,
+at ss_cold, 4 mA, and at ff_cold, 12 mA with 5 us steps. 200 ns steps mended ff_cold, and the deck keeps them for
+that case. At ss_cold the cause in the old bias was not found, and PWL sources for IBIAS and IMSET did not help. With
+the reworked bias below, the ramp runs at every locked corner and both currents (start-up bench, schematic).
+
+Bias start-up slowed by larger mirrors
+--------------------------------------
+Making every matched device of M_TH's bias larger (MIP, MI1 and MI2 at 2 x 80u/40u, mirror units at 20u/30u) pushed
+the start-up at ss_cold to 5.75 us, because ISRC's gate line (about 70 pF) and the NC mirror (40 pF) charged slowly.
+We kept MIP and MI at L = 20u and made larger only the devices whose mismatch counts. delta V_BE went from 16:1 to
+96:1, so that offsets in the level shift and the pair count about half as much, and a weaker MS3 holds MS1 on until
+NC is near its final level. The start-up at ss_cold is 2.66 us.

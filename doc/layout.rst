@@ -7,8 +7,11 @@ with ``$PYTHON_EXE`` and writes the GDS files to ``build/gds``. It draws ``almon
 and ``almond_output_stage``, and ``make layout-figure`` writes a picture of each to ``doc``.
 
 The main configuration simulates the drawn cells as Magic extracts them, with one change: ``make merged`` joins
-the fingers that Magic writes as separate devices back into multi-finger devices (``layout/merge_fingers.py``),
-as LVS joins them, and keeps every wiring capacitor. The joined netlists go to ``build/merged`` and are named in
+the fingers that Magic writes as separate devices back into the schematic's devices (``layout/merge_fingers.py``),
+as LVS joins them, and keeps every wiring capacitor. Where the schematic makes one device of several instances on
+the same nets, because the kit draws each instance's length on its own, the fingers are dealt out to those
+instances by their finger counts and take their names, so the extracted netlist draws mismatch as the schematic
+does and a bench can probe a device by the schematic's name. The joined netlists go to ``build/merged`` and are named in
 ``signoff/almond.toml`` by each cell's ``extracted`` key.
 
 .. image:: almond_preamp2.png
@@ -17,10 +20,10 @@ as LVS joins them, and keeps every wiring capacitor. The joined netlists go to `
 almond_preamp2
 --------------
 
-The cell is 131 um wide and 40 um high. From the top down it holds the RAIL bus, one row of rsil units, the pair
+The cell is 237 um wide and 48 um high. From the top down it holds the RAIL bus, one row of rsil units, the pair
 and the swing replica's device, and the two tail slaves inside a ring of ptap1 strips.
 
-All 51 rsil units and two dummies sit in one row at a 2.4 um pitch, so R_L of both sides, the replica's ladder and
+All 51 rsil units (4u x 15.22u) and two dummies sit in one row at a 4.4 um pitch, so R_L of both sides, the replica's ladder and
 the two parts of its tap see the same gradient. The slots are counted from the cell's axis, and every group is
 centred on it, so a linear gradient along the row moves all four groups alike and leaves the 29/41 tap and the ratio
 of R_L to the ladder where the schematic has them.
@@ -48,7 +51,9 @@ under the device. The pair's drain straps continue above the device as the G_P a
 TAIL from the pair's source straps down to the tail slave's drain strap. The swing replica's device sits to the
 right of the pair, with its gate bar tied to RAIL at the cell's right edge, and its tail slave sits under it on the
 same VG_D bar as the main tail. The tail slaves' source straps run down to the bottom ptap1 strip, which is also
-VSS. The ptap1 ring keeps every NMOS within 7 um of a tie and is the cell's only ground.
+VSS. The ptap1 ring keeps every NMOS within 7 um of a tie and is the cell's only ground. The tail slave is 40
+fingers of 10.25u at L = 3u, which the schematic splits into eight instances, and the swing replica's tail five
+single 10u fingers, one instance each.
 
 Ports
 ~~~~~
@@ -125,24 +130,26 @@ almond_replica
 .. image:: almond_replica.png
    :alt: almond_replica as drawn, tail copy and sink at the bottom, matched row in the middle, cascode on top
 
-The cell is 25.7 um wide and 40.9 um high (1050.5 um\ :sup:`2`). From the bottom up it holds the tail copy, the
-matched row of M_REP and M_TH with M_TH's sink to its left and M_TH's PMOS source to its right, and M_REP's cascode,
-all inside one ring of ptap1 strips. The ring is the cell's only ground and keeps every NMOS within 12.2 um of a tie.
+The cell is 229 um wide and 40.9 um high (9352 um\ :sup:`2`). From the bottom up it holds the tail copy and its
+cascode (200 fingers each), the matched row of M_REP and M_TH, and M_REP's cascode (176 fingers), all inside one
+ring of ptap1 strips. M_TH's six sinks stand beyond the left end of the rows and its six PMOS sources beyond the
+right end. The ring is the cell's only ground.
 
 Matched row
 ~~~~~~~~~~~
 
 RAIL - VOVN is M_REP's V_GS less M_TH's, so any difference in vth between the two devices goes straight into the
-measured overdrive. We split M_TH into two halves of four fingers and placed them either side of M_REP, which puts
-both centroids on the row's axis, and a linear gradient along the row moves both devices alike.
+measured overdrive. We split M_TH into two halves of 24 fingers and placed them either side of M_REP's 16, which
+puts both centroids on the row's axis, and a linear gradient along the row moves both devices alike. The schematic
+makes M_REP 16 and M_TH 48 single-finger instances, and the extracted netlist deals the drawn fingers to them.
 
 ========== ======= ============ ====================================================
 Position   Fingers Finger width Device
 ========== ======= ============ ====================================================
 Left end   1       11 um        dummy, gate and both strips on TREP
-           4       11 um        M_TH, left half
-Centre     2       10.5 um      M_REP
-           4       11 um        M_TH, right half
+           24      11 um        M_TH, left half
+Centre     16      10.5 um      M_REP
+           24      11 um        M_TH, right half
 Right end  1       11 um        dummy, gate and both strips on TREP
 ========== ======= ============ ====================================================
 
@@ -153,9 +160,10 @@ neighbouring half, so the outer fingers of M_TH see the same poly pitch as the i
 strip, so the gaps do not move M_TH's centroid.
 
 Three Metal2 straps run along the row. The lowest gathers every source strip and the dummies on TREP, the middle one
-M_TH's drains (DTH), and the top one M_REP's drain (DREP), over M_REP only. The TREP strap reaches left to the sink's
-drain, and three short risers take it down to the drain strap of the tail copy's cascode, so TREP is two straps and
-the risers between them. M_TH's two gate bars lie under the row and are joined in Metal1 under M_REP as VOVN, and
+M_TH's drains (DTH), and the top one M_REP's drains (DREP), over M_REP only. The TREP strap reaches left to the
+sinks' drain strap, and three short risers take it down to the drain strap of the tail copy's cascode, so TREP is
+two straps and the risers between them. DREP rises to the cascode's source strap in two 2 um risers, because a strap
+over 5 um wide would need 0.6 um of space to the DTH strap. M_TH's two gate bars lie under the row and are joined in Metal1 under M_REP as VOVN, and
 M_REP's gate bar lies above the row as RAIL.
 
 Other devices
@@ -163,13 +171,13 @@ Other devices
 
 The tail copy is drawn as in almond_preamp2's tail slave. Its bottom device sits on the bottom ptap1 strip with its
 source strap taken down to it, and a Metal2 sheet joins its drain strap to the cascode's source strap (TBR). M_TH's
-sink (10u/4u) fills the space left of the row, with its source tied to the ring. The cascode of M_REP sits above the
-row, its source strap fed by a riser from DREP and its drain strap carrying VDD to the right edge and down to the PMOS
-source (10u/2u) and its ntap1, which share one n-well to the right of the row. The PMOS's drain is the end of the DTH
-strap.
+sinks (six fingers of 10u/4u) stand left of every row, their drains on the TREP strap and their sources taken down
+to the bottom strip by a riser outside them. The cascode of M_REP sits above the row, its drain strap carrying VDD to
+the right edge and down to the PMOS sources (six fingers of 10u/2u) and their ntap1, which share one n-well right of
+every row. The PMOS drains join the end of the DTH strap.
 
-The schematic lost its four wire loads. Its devices are unchanged: LVS merges the two halves of M_TH into the
-schematic's 8-finger device and drops the two shorted dummies.
+The schematic lost its four wire loads. LVS merges the two halves of M_TH and the schematic's instances of every
+device, and drops the two shorted dummies.
 
 Ports
 ~~~~~
@@ -196,7 +204,7 @@ Verification
 
 ``signoff run signoff/almond_replica.toml`` runs DRC, LVS, the extraction and one row on the extracted cell. The
 row's bench, ``benches/replica_ov.sp``, holds RAIL at 1.8 V and VTC at 1.5 V, feeds IMSET with 40 uA through a
-reference unit of the output stage (so the tail copy carries 333 uA), and biases M_TH at its threshold point,
+reference unit of the output stage (so the tail copy carries 2.67 mA), and biases M_TH at its threshold point,
 0.1 uA/K x (T - 45 K), through a PMOS and an NMOS diode of the bias block's sizes. Two high-gain loops hold DREP
 and DTH 0.8 V above TREP. The bench compares RAIL - VOVN with V_GS - vth of a 21u/0.45u reference device without
 mismatch at M_REP's node voltages. The figures below are from that run.

@@ -13,12 +13,13 @@ import klayout.db as db
 PAIR_FINGERS = 41
 PAIR_FINGER_W = 5.0
 PAIR_L = 0.45
-TAIL_FINGERS = 41
-TAIL_FINGER_W = 10.0
-TAIL_L = 1.0
+TAIL_FINGERS = 40       # 41 units of VG_D's diode as 40 fingers of 10.25u, eight instances of five
+TAIL_FINGER_W = 10.25
+TAIL_L = 3.0
 REPLICA_FINGERS = 5
-RSIL_W = 2.0
-RSIL_L = 7.0
+REPLICA_TAIL_FINGER_W = 10.0    # five single-finger instances, at the diode's finger width
+RSIL_W = 4.0
+RSIL_L = 15.22
 LOAD_UNITS = 5
 LADDER_UNITS = 41
 TAP_UNITS = 29
@@ -30,7 +31,7 @@ LOAD_P_SLOTS = [-7, -2, 1, 3, 5]
 LOAD_N_SLOTS = [7, 2, -1, -3, -5]
 LADDER_LOW_SLOTS = [-25, -21, -17, -13, -9, -4, 4, 9, 13, 17, 21, 25]
 DUMMY_SLOTS = [-26, 26]
-SLOT_PITCH = 2.4
+SLOT_PITCH = 4.4
 
 # layers
 ACTIV = (1, 0)
@@ -286,7 +287,7 @@ def draw_preamp2(layout):
 
     # replica's tail slave under it, on the same VG_D bar
     replica_tail_width = REPLICA_FINGERS * (TAIL_L + STRIP_PITCH_EXTRA) + 0.3
-    replica_tail = Mos(drawing, REPLICA_FINGERS, TAIL_FINGER_W, TAIL_L,
+    replica_tail = Mos(drawing, REPLICA_FINGERS, REPLICA_TAIL_FINGER_W, TAIL_L,
                        (replica.x1 + replica.x2 - replica_tail_width) / 2, tail_y)
     bottom_tap = (tail_y - 2.7, tail_y - 1.7)
     sinks = []
@@ -321,26 +322,29 @@ def draw_preamp2(layout):
 
 
 # almond_replica sizes
-REP_FINGERS = 2
+REP_FINGERS = 16
 REP_FINGER_W = 10.5     # the output device's finger, since the kit's current density depends on it
-TH_HALF_FINGERS = 4
+TH_HALF_FINGERS = 24
 TH_FINGER_W = 11.0
 REP_L = 0.45
-CASCODE_FINGERS = 22
+CASCODE_FINGERS = 176
 CASCODE_FINGER_W = 10.0
-COPY_CASCODE_FINGERS = 25
+COPY_CASCODE_FINGERS = 200
 COPY_CASCODE_FINGER_W = 4.0
-COPY_FINGERS = 25
+COPY_FINGERS = 200
 COPY_FINGER_W = 6.0
 COPY_L = 0.5
+SINK_FINGERS = 6
 SINK_W = 10.0
 SINK_L = 4.0
+SOURCE_FINGERS = 6
 SOURCE_W = 10.0
 SOURCE_L = 2.0
 ROW_GAP = 0.4
 NTAP_W = 1.0
+SIDE_GAP = 2.0
 
-REPLICA_FIGURE_SIZE = (760, 1200)
+REPLICA_FIGURE_SIZE = (1600, 700)
 
 
 def zone_strap(drawing, xs, y1, y2, x1, x2):
@@ -397,25 +401,37 @@ def draw_replica(layout):
     right_dummy = Mos(drawing, 1, TH_FINGER_W, REP_L, right_th.x2 - 0.3, row_y)
     halves = (left_th, right_th)
 
-    # M_TH's sink left of the row, its drain on the row's TREP strap
-    sink = Mos(drawing, 1, SINK_W, SINK_L, left_dummy.x1 - 0.6 - (SINK_L + STRIP_PITCH_EXTRA + 0.3), row_y)
+    # M_REP's cascode above the row, as wide as the tail copy
+    row_top = row_y + TH_FINGER_W
+    cascode_width = CASCODE_FINGERS * pitch + 0.3
+    cascode = Mos(drawing, CASCODE_FINGERS, CASCODE_FINGER_W, REP_L, -cascode_width / 2, row_top + 2.2)
+    drep_cascode, vdd = mos_straps(drawing, cascode, 0)
+    drawing.port(METAL1, "VCG", gate_bar(drawing, cascode))
+    outer_left = min(copy.x1, copy_cascode.x1, cascode.x1)
+    outer_right = max(copy.x2, copy_cascode.x2, cascode.x2)
+
+    # M_TH's sinks beyond the left end of every row, sources down to the bottom tap
+    sink_width = SINK_FINGERS * (SINK_L + STRIP_PITCH_EXTRA) + 0.3
+    sink = Mos(drawing, SINK_FINGERS, SINK_W, SINK_L, outer_left - SIDE_GAP - sink_width, row_y)
+    sink_trep, sink_vss = mos_straps(drawing, sink, 1)
     drawing.port(METAL1, "VNTH", gate_bar(drawing, sink))
 
-    # row straps: sources (TREP) low, M_TH's drains (DTH) in the middle, M_REP's drain (DREP) high
-    row_top = row_y + TH_FINGER_W
-    trep_strips = [left_dummy.strip_x(0), right_dummy.strip_x(1), rep.strip_x(0), rep.strip_x(2)]
+    # row straps: sources (TREP) low, M_TH's drains (DTH) in the middle, M_REP's drains (DREP) high
+    trep_strips = [left_dummy.strip_x(0), right_dummy.strip_x(1)]
+    trep_strips += [rep.strip_x(k) for k in range(0, REP_FINGERS + 1, 2)]
     dth_strips = []
     for half in halves:
         trep_strips += [half.strip_x(k) for k in range(0, TH_HALF_FINGERS + 1, 2)]
         dth_strips += [half.strip_x(k) for k in range(1, TH_HALF_FINGERS, 2)]
-    trep_strips.append(sink.strip_x(1))
-    trep = zone_strap(drawing, trep_strips, row_y + 0.4, row_y + 3.4, sink.strip_x(1) - 0.4, right_dummy.x2)
-    dth = zone_strap(drawing, dth_strips, row_y + 3.8, row_y + 6.8, left_dummy.x1, right_dummy.x2)
-    drep = zone_strap(drawing, [rep.strip_x(1)], row_y + 7.2, rep.y2 - 0.15, rep.strip_x(1) - 0.5,
-                      rep.strip_x(1) + 0.5)
+    trep = zone_strap(drawing, trep_strips, row_y + 0.4, row_y + 3.4, sink.x2 - 0.2, right_dummy.x2)
+    drawing.box(METAL2, sink.x2 - 0.2, sink_trep.bottom, sink.x2 + 0.2, trep.top)
+    drep = zone_strap(drawing, [rep.strip_x(k) for k in range(1, REP_FINGERS, 2)], row_y + 7.2, rep.y2 - 0.15,
+                      rep.x1, rep.x2)
     drawing.port(METAL2, "TREP", trep)
-    drawing.port(METAL2, "DTH", dth)
     drawing.port(METAL2, "DREP", drep)
+    # DREP up to the cascode's sources in narrow risers, since a strap over 5 um wide needs 0.6 um of space
+    for x in (drep.left, drep.right - 2.0):
+        drawing.box(METAL2, x, drep.bottom, x + 2.0, drep_cascode.top)
 
     # TREP risers to the tail copy
     for x in (-4.0, 0.0, 4.0):
@@ -436,42 +452,37 @@ def draw_replica(layout):
                     row_y - 0.26)
         drawing.box(METAL1, strip - 0.145, row_y - 0.85, strip + 0.145, row_y + 0.5)
 
-    # M_REP's cascode above the row, its source strap on DREP
-    cascode_width = CASCODE_FINGERS * pitch + 0.3
-    cascode = Mos(drawing, CASCODE_FINGERS, CASCODE_FINGER_W, REP_L, -cascode_width / 2, row_top + 2.2)
-    drep_cascode, vdd = mos_straps(drawing, cascode, 0)
-    drawing.box(METAL2, drep.left, drep.bottom, drep.right, drep_cascode.top)
-    drawing.port(METAL1, "VCG", gate_bar(drawing, cascode))
-
-    # M_TH's PMOS source right of the row, in an n-well with its tie
-    source = Mos(drawing, 1, SOURCE_W, SOURCE_L, right_dummy.x2 + 1.37, row_y + (TH_FINGER_W - SOURCE_W) / 2, kind="pmosHV")
+    # M_TH's PMOS sources beyond the right end of every row, in an n-well with its tie
+    source = Mos(drawing, SOURCE_FINGERS, SOURCE_W, SOURCE_L, outer_right + SIDE_GAP + 0.62,
+                 row_y + (TH_FINGER_W - SOURCE_W) / 2, kind="pmosHV")
+    source_dth, source_vdd = mos_straps(drawing, source, 0)
     drawing.port(METAL1, "VPTH", gate_bar(drawing, source))
+    dth = zone_strap(drawing, dth_strips, row_y + 3.8, row_y + 6.8, left_dummy.x1, right_dummy.x2)
+    drawing.box(METAL2, dth.left, dth.bottom, source.x1 - 0.3, dth.top)
+    drawing.box(METAL2, source.x1 - 1.0, source_dth.bottom, source.x1 + 0.2, source_dth.top)
+    drawing.port(METAL2, "DTH", dth)
     tie_x = source.x2 + 1.12
     drawing.pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{SOURCE_W:g}u"}, tie_x, source.y1)
-    nwell = drawing.box(NWELL, source.x1 - 0.62, copy_cascode.y2 + 0.8, tie_x + NTAP_W + 0.3, source.y2 + 1.0)
-    drawing.box(METAL2, dth.left, dth.bottom, source.strip_x(0) + 0.4, dth.top)
-    zone_strap(drawing, [source.strip_x(0)], dth.bottom, dth.top, source.strip_x(0) - 0.4, source.strip_x(0) + 0.4)
+    nwell = drawing.box(NWELL, source.x1 - 0.62, source.y1 - 1.5, tie_x + NTAP_W + 0.3, source.y2 + 1.0)
 
-    # VDD: the cascode's drain strap, down over the PMOS source and the n-well tie
-    vdd_left = cascode.x2 + 0.7
+    # VDD: the cascode's drain strap, over to the PMOS sources and the n-well tie
     tie_right = tie_x + NTAP_W - 0.1
     drawing.box(METAL2, vdd.left, vdd.bottom, tie_right, vdd.top)
-    drawing.box(METAL2, vdd_left, source.y1 + 0.5, tie_right, vdd.top)
-    drawing.box(METAL2, source.strip_x(1) - 0.4, source.y1 + 0.5, tie_right, source.y2 - 0.5)
-    zone_strap(drawing, [source.strip_x(1)], source.y1 + 0.5, source.y2 - 0.5, source.strip_x(1) - 0.4,
-               source.strip_x(1) + 0.4)
+    drawing.box(METAL2, tie_right - 1.6, source_vdd.bottom, tie_right, vdd.top)
+    drawing.box(METAL2, source.x2 - 0.2, source_vdd.bottom, tie_right, source_vdd.top)
     drawing.box(METAL1, tie_x + 0.16, source.y1 + 0.17, tie_x + NTAP_W - 0.16, source.y2 - 0.17)
-    drawing.vias(tie_x + 0.2, source.y1 + 0.5, tie_x + NTAP_W - 0.2, source.y2 - 0.5)
+    drawing.vias(tie_x + 0.2, source_vdd.bottom + 0.1, tie_x + NTAP_W - 0.2, source.y2 - 0.5)
     drawing.port(METAL2, "VDD", vdd)
 
-    # thick oxide over every NMOS and the PMOS, in three boxes that merge
-    left = min(copy.x1, sink.x1) - 0.27
-    drawing.box(THICK_OX, left, copy.y1 - 1.2, copy.x2 + 0.27, copy_cascode.y2 + 0.52)
+    # thick oxide over every NMOS and the PMOS, in boxes that merge
+    left = sink.x1 - 0.27
+    riser = (sink.x1 - 2.4, sink.x1 - 0.8)
+    drawing.box(THICK_OX, left, copy.y1 - 1.2, outer_right + 0.27, copy_cascode.y2 + 0.52)
     drawing.box(THICK_OX, left, copy_cascode.y2, tie_x - 0.3, rep.y2 + 1.2)
     drawing.box(THICK_OX, cascode.x1 - 0.27, rep.y2 + 1.2, cascode.x2 + 0.27, cascode.y2 + 0.52)
 
     # substrate ties: a ring of ptap1 strips, joined in Metal1
-    ring_left, ring_right = left - 1.03, nwell.right + 0.9
+    ring_left, ring_right = riser[0] - 1.03, nwell.right + 0.9
     bottom_tap = (copy.y1 - 2.7, copy.y1 - 1.7)
     top_tap = (cascode.y2 + 1.0, cascode.y2 + 2.0)
     bottom = ptap(drawing, ring_left, bottom_tap[0], ring_right, bottom_tap[1])
@@ -481,10 +492,12 @@ def draw_replica(layout):
         drawing.box(METAL1, x + 0.16, bottom_tap[0] + 0.17, x + 0.44, top_tap[1] - 0.17)
     drawing.port(METAL1, "VSS", bottom)
 
-    # tail copy's and sink's sources to VSS
+    # tail copy's and sinks' sources to VSS
     drawing.box(METAL2, copy.x1, bottom_tap[0] + 0.1, copy.x2, ground.top)
     drawing.vias(copy.x1 + 0.2, bottom_tap[0] + 0.3, copy.x2 - 0.2, bottom_tap[1] - 0.3)
-    drawing.box(METAL1, ring_left + 0.16, sink.y1 + 6.0, sink.strip_x(0) + 0.145, sink.y1 + 7.0)
+    drawing.box(METAL2, riser[0], bottom_tap[0] + 0.1, riser[1], sink_vss.top)
+    drawing.box(METAL2, riser[0], sink_vss.bottom, sink.x2, sink_vss.top)
+    drawing.vias(riser[0] + 0.2, bottom_tap[0] + 0.3, riser[1] - 0.2, bottom_tap[1] - 0.3)
     return top
 
 
@@ -524,8 +537,8 @@ STAGE_SMALL_DEVICES = [
     ("xmsf", "nmosHV", 1, 10.0, 1.0, "VDD", "SERVO_OUT", "VTC"),
     ("xmss", "nmosHV", 1, 2.0, 1.0, "VTC", "VBN", "VSS"),
     ("xmcl", "nmosHV", 1, 1.0, 1.0, "VDD", "VTB", "VTC"),
-    ("xmpb", "pmosHV", 1, 10.0, 1.0, "PB", "PB", "VDD"),
-    ("xmpc", "pmosHV", 4, 10.0, 1.0, "VTB", "PB", "VDD"),
+    ("xmbd", "pmosHV", 1, 10.0, 1.0, "PB", "PB", "VDD"),
+    ("xmbm", "pmosHV", 4, 10.0, 1.0, "VTB", "PB", "VDD"),
     ("xmfs1", "pmosHV", 1, 4.0, 1.0, "LIFT_B", "VBP", "VDD"),
     ("xmf1", "pmosHV", 1, 10.0, 1.0, "VSS", "TB", "LIFT_B"),
     ("xmf2", "pmosHV", 1, 10.0, 1.0, "VSS", "TR", "LIFT_R"),

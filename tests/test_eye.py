@@ -35,9 +35,8 @@ def raised_cosine(x):
     return (1 - np.cos(np.pi * np.clip(x + 0.5, 0, 1))) / 2
 
 
-def time_grid(rng):
+def time_grid(rng, begin=START - 10e-9, end=STOP + 10e-9):
     """Non-uniform steps of 1 to 12 ps, as a transient run gives them."""
-    begin, end = START - 10e-9, STOP + 10e-9
     steps = rng.uniform(1e-12, 12e-12, int((end - begin) / 6e-12) + 100)
     time = begin + np.concatenate(([0.0], np.cumsum(steps)))
     return time[time <= end]
@@ -125,6 +124,44 @@ def random_delay(rng):
     return (rng.integers(0, 4) + rng.uniform(0, 1)) * UI
 
 
+# The two edges with the most ISI
+# Bit 6 of the pattern is the rise after six zeros and bit 0 the fall after seven ones. In the synthetic eye
+# below only these two are slow, and the rise is also late, as a device turning on from deep cut-off would be.
+FAST = 80e-12
+SLOW = 360e-12
+LATE = 200e-12
+ISI_DELAY = 0.35 * UI
+PRE_ROLL = prbs7.PRE_ROLL_BITS * UI
+NEW_WINDOW = (START + PRE_ROLL, START + PRE_ROLL + 127 * UI)
+OLD_WINDOW = (START + 8 * UI, START + 127 * UI)
+
+
+def slow_isi_eye(rng, imod):
+    """Raised-cosine edges of FAST, but the rise after six zeros and the fall after seven ones take SLOW."""
+    time = time_grid(rng, START - 10e-9, NEW_WINDOW[1] + 10e-9)
+    levels = bit_levels(imod, 0.0)
+    edges = boundaries(ISI_DELAY, levels.size)
+    current = np.full(time.size, levels[0])
+    for index in range(1, levels.size):
+        step = levels[index] - levels[index - 1]
+        if step == 0:
+            continue
+        slow_rise = index % 127 == 6 and step > 0
+        slow_fall = index % 127 == 0 and step < 0
+        duration = (SLOW if slow_rise or slow_fall else FAST) / RAISED_COSINE_20_80
+        centre = edges[index] + (LATE if slow_rise else 0.0)
+        low = np.searchsorted(time, centre - duration / 2)
+        high = np.searchsorted(time, centre + duration / 2)
+        current[low:high] += step * raised_cosine((time[low:high] - centre) / duration)
+        current[high:] += step
+    return time, current
+
+
+def mean_edge(fast, slow):
+    """Mean of 31 fast edges and one slow one, as functions of time from the boundary."""
+    return lambda t: (31 * fast(t) + slow(t)) / 32
+
+
 # Measurement
 
 @pytest.mark.parametrize(
@@ -174,6 +211,73 @@ def test_window_outside_data():
     time, current = raised_cosine_eye(rng, 4e-3, 150e-12, 150e-12, 0.0, random_delay(rng))
     with pytest.raises(EyeError, match="covers"):
         measure_eye(time, current, START, STOP + 20e-9, UI, 4e-3)
+
+
+def test_prbs7_edges_in_the_new_window():
+    pattern = prbs7.prbs7()
+    text = "".join(map(str, pattern))
+    assert text.startswith("0000001") and text.endswith("0" + "1" * 7)
+    steps, period = prbs7.schedule(3600000)
+    assert period == (3600000 + prbs7.PRE_ROLL_BITS * 800, 3600000 + (prbs7.PRE_ROLL_BITS + 127) * 800)
+    # the fall after seven ones and the rise after six zeros lie at least 8 bits from either end of the period
+    for boundary in (3600000 + 127 * 800, 3600000 + 133 * 800):
+        assert period[0] + 8 * 800 <= boundary <= period[1] - 8 * 800
+
+
+def test_slow_edges_read_in_the_new_window():
+    rng = np.random.default_rng(51)
+    time, current = slow_isi_eye(rng, 8e-3)
+    eye = measure_eye(time, current, *NEW_WINDOW, UI, 8e-3, cyclic=True)
+    assert (eye.rising_edges, eye.falling_edges) == (32, 32)
+    assert eye.rise_ps == pytest.approx((31 * FAST + SLOW) / 32 * 1e12, rel=0.015)
+    assert eye.fall_ps == pytest.approx((31 * FAST + SLOW) / 32 * 1e12, rel=0.015)
+    fast = lambda t: raised_cosine(t * RAISED_COSINE_20_80 / FAST)  # noqa: E731
+    rising = mean_edge(fast, lambda t: raised_cosine((t - LATE) * RAISED_COSINE_20_80 / SLOW))
+    falling = mean_edge(fast, lambda t: raised_cosine(t * RAISED_COSINE_20_80 / SLOW))
+    # The late rise also lowers the one level, which is the mean over the centres of every one bit.
+    assert eye.level_zero == pytest.approx(BASE, abs=0.001 * 8e-3)
+    assert eye.level_one == pytest.approx(BASE + 8e-3, abs=0.004 * 8e-3)
+    crossing = BASE + 8e-3 * intersection(rising, lambda t: 1 - falling(t))
+    expected = 100 * (crossing - eye.level_zero) / (eye.level_one - eye.level_zero)
+    assert expected < 49.7
+    assert eye.crossing_pct == pytest.approx(expected, abs=0.1)
+    assert eye.eye_height_pct < 95
+
+
+def test_slow_edges_missed_in_the_old_window():
+    rng = np.random.default_rng(51)
+    time, current = slow_isi_eye(rng, 8e-3)
+    eye = measure_eye(time, current, *OLD_WINDOW, UI, 8e-3)
+    assert eye.rising_edges + eye.falling_edges < 64
+    assert eye.rise_ps == pytest.approx(FAST * 1e12, rel=0.015)
+    assert eye.fall_ps == pytest.approx(FAST * 1e12, rel=0.015)
+    assert eye.crossing_pct == pytest.approx(50, abs=0.1)
+    assert eye.eye_height_pct == pytest.approx(100, abs=0.5)
+
+
+def test_cyclic_window_reads_each_edge_once():
+    rng = np.random.default_rng(52)
+    time, current = raised_cosine_eye(rng, 4e-3, 150e-12, 120e-12, 30e-12, random_delay(rng))
+    cyclic = measure_eye(time, current, START, STOP, UI, 4e-3, cyclic=True)
+    assert (cyclic.rising_edges, cyclic.falling_edges) == (32, 32)
+    assert cyclic.crossing_pct == pytest.approx(raised_cosine_crossing(150e-12, 120e-12, 30e-12), abs=0.5)
+    assert cyclic.rise_ps == pytest.approx(150, rel=0.05)
+    assert cyclic.fall_ps == pytest.approx(120, rel=0.05)
+
+
+def test_cyclic_window_not_one_period():
+    rng = np.random.default_rng(53)
+    time, current = slow_isi_eye(rng, 8e-3)
+    with pytest.raises(EyeError, match="not periodic"):
+        measure_eye(time, current, *OLD_WINDOW, UI, 8e-3, cyclic=True)
+
+
+def test_cyclic_window_without_data_before_it():
+    rng = np.random.default_rng(54)
+    time, current = slow_isi_eye(rng, 8e-3)
+    kept = time >= NEW_WINDOW[0] - UI
+    with pytest.raises(EyeError, match="UI before it"):
+        measure_eye(time[kept], current[kept], *NEW_WINDOW, UI, 8e-3, cyclic=True)
 
 
 # Post script on a run folder
@@ -347,15 +451,41 @@ def test_prbs7_include():
     assert np.all(np.diff(times) > 0)
     assert np.allclose(np.diff(times[1:])[::2], 60e-12)
 
-    start, end = 3600e-9, 3600e-9 + 127 * UI
-    bits = np.array(prbs7.prbs7())
-    centres = start + (np.arange(127) + 0.5) * UI
-    assert np.array_equal(np.interp(centres, times, positive[:, 1]), np.where(bits == 1, 0.1, -0.1))
+    start = 3600e-9
+    pattern = prbs7.prbs7()
+    played = np.array(pattern + pattern[: prbs7.PRE_ROLL_BITS])
+    end = start + played.size * UI
+    centres = start + (np.arange(played.size) + 0.5) * UI
+    assert np.array_equal(np.interp(centres, times, positive[:, 1]), np.where(played == 1, 0.1, -0.1))
     assert np.interp([start - 1e-9, end + 10e-9, end + 30e-9, end + 50e-9], times, positive[:, 1]).tolist() == [
         0.0,
         0.1,
         -0.1,
         0.0,
     ]
-    transitions = 1 + np.count_nonzero(np.diff(bits)) + (bits[-1] == 0) + 2
+    transitions = 1 + np.count_nonzero(np.diff(played)) + (played[-1] == 0) + 2
     assert positive.shape[0] == 1 + 2 * transitions
+
+
+def deck_windows(name):
+    """Eye window, measure windows and stop time of a link deck, in ps."""
+    text = (ROOT / "benches" / name).read_text()
+    eye = [round(float(re.search(rf'echo "eye_{edge}_ns = (\S+)"', text).group(1)) * 1000) for edge in ("start", "stop")]
+    windows = {
+        match[0]: (round(float(match[1]) * 1e6), round(float(match[2]) * 1e6))
+        for match in re.findall(r"^meas tran (\w+) \w+ \S+ from=(\S+)u to=(\S+)u", text, flags=re.MULTILINE)
+    }
+    stop = round(float(re.search(r"^tran \S+ (\S+)u", text, flags=re.MULTILINE).group(1)) * 1e6)
+    return tuple(eye), windows, stop
+
+
+@pytest.mark.parametrize("name", ["link.sp", "link_code.sp"])
+def test_link_deck_windows(name):
+    eye, windows, stop = deck_windows(name)
+    _, period = prbs7.schedule(3600000)
+    hold = prbs7.HOLD_PS
+    assert eye == period
+    assert windows["idd"] == period and windows["tail_min"] == period
+    assert period[1] + 5000 <= windows["off_dummy_charge"][0] < windows["off_dummy_charge"][1] <= period[1] + hold
+    assert period[1] + hold + 5000 <= windows["off_vcsel_charge"][0]
+    assert windows["off_vcsel_charge"][1] <= period[1] + 2 * hold < stop

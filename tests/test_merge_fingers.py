@@ -44,3 +44,40 @@ def test_netlist_without_subcircuit_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+SCHEMATIC = """\
+.subckt cell A B G VSS
+xma A G B VSS sg13_hv_nmos w=10u l=0.45u ng=1
+xmb A G B VSS sg13_hv_nmos w=10u l=0.45u ng=1
+xmc A G B VSS sg13_hv_nmos w=10u l=0.5u ng=1
+.ends cell
+"""
+
+
+def test_fingers_are_dealt_to_the_schematic_instances_and_named():
+    text, devices = merge(NETLIST.splitlines(), SCHEMATIC.splitlines())
+    assert devices == 3
+    assert "xma A G B VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=1p as=2p pd=4u ps=6u pre_layout=0" in text
+    # the second finger is drawn the other way round
+    assert "xmb A G B VSS sg13_hv_nmos w=10u l=0.45u ng=1 ad=5p as=3p pd=12u ps=8u pre_layout=0" in text
+    assert any(line.startswith("xmc ") and "l=0.5u" in line for line in text)
+    assert not any(line.startswith("X0 ") or line.startswith("X2 ") for line in text)
+
+
+def test_finger_count_that_differs_from_the_schematic_fails():
+    schematic = SCHEMATIC.replace("xmb A G B VSS sg13_hv_nmos w=10u l=0.45u ng=1", "xmb A G B VSS sg13_hv_nmos w=20u l=0.45u ng=2")
+    with pytest.raises(SystemExit, match="fingers drawn"):
+        merge(NETLIST.splitlines(), schematic.splitlines())
+
+
+def test_width_that_differs_from_the_schematic_fails():
+    schematic = SCHEMATIC.replace("xmb A G B VSS sg13_hv_nmos w=10u", "xmb A G B VSS sg13_hv_nmos w=12u")
+    with pytest.raises(SystemExit, match="wide as drawn"):
+        merge(NETLIST.splitlines(), schematic.splitlines())
+
+
+def test_schematic_device_with_no_drawn_fingers_fails():
+    schematic = SCHEMATIC.replace(".ends", "xmd A G VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1\n.ends")
+    with pytest.raises(SystemExit, match="no drawn fingers"):
+        merge(NETLIST.splitlines(), schematic.splitlines())

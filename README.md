@@ -50,8 +50,9 @@ RANGE must match I_M. At the edges of the map the off side carries less than 3% 
 and 2.60% at 6.6 mA on code 1, ss_hot), but a wrong code costs more: 12 mA on code 0 puts 5.8% in the dummy at
 ss_hot, and 4 mA on code 1 or 3 about 3.7% in the off side (full_switch bench at code 16, schematic).
 
-M_REP runs at a twelfth of one segment's tail copy, so at I_M/12 with one segment and I_M/24 with two, which keeps
-it at the VCSEL-side device's current density in every range.
+M_REP has 4/3 of one segment's VCSEL-side width and runs at 2/3 of one segment's tail, so at 2I_M/3 with one
+segment and I_M/3 with two, which keeps it at the VCSEL-side device's current density in every range. It is that
+large for its mismatch (doc/mismatch.rst).
 
 The port ranges were run at their edges at tt only (link bench, schematic). DIN at 0.3 V gives crossings of 49.8%
 (4 mA) and 48.0% (12 mA), and at 2 V 48.1% and 46.5%. The last is inside the crossing limits but below the 47% that
