@@ -19,78 +19,28 @@ xmpi OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps
 xmpj OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmpk OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmpl OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
-xmn_1 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_2 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_3 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_4 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_5 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_6 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_7 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_8 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_9 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_10 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn_11 DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn DUM G_N TAIL VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
 xmtc TAIL VTB TB VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xmt_1 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_2 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_3 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_4 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_5 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_6 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_7 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_8 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_9 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_10 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_11 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_12 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_13 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_14 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_15 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_16 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_17 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_18 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_19 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_20 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_21 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_22 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_23 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_24 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_25 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_26 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_27 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_28 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_29 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_30 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_31 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_32 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_33 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_34 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_35 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_36 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_37 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_38 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_39 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_40 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_41 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_42 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_43 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_44 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_45 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_46 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_47 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_48 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_49 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_50 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_51 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_52 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_53 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_54 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_55 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_56 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_57 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_58 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_59 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt_60 TB IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt_1 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_2 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_3 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_4 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_5 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_6 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_7 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_8 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_9 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_10 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_11 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_12 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_13 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_14 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_15 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_16 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_17 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_18 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_19 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt_20 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
 
 * segment 1, on from range 1 up
 * Its gates load G_P and G_N in every range. Idle, its cascode gate is held at VSS and the tail floats.
@@ -106,78 +56,28 @@ xmp1i OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p 
 xmp1j OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmp1k OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmp1l OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
-xmn1_1 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_2 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_3 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_4 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_5 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_6 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_7 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_8 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_9 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_10 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
-xmn1_11 DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1 DUM G_N TAIL1 VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
 xmtc1 TAIL1 VTB1 TB1 VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-xmt1_1 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_2 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_3 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_4 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_5 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_6 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_7 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_8 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_9 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_10 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_11 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_12 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_13 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_14 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_15 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_16 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_17 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_18 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_19 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_20 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_21 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_22 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_23 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_24 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_25 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_26 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_27 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_28 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_29 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_30 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_31 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_32 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_33 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_34 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_35 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_36 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_37 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_38 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_39 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_40 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_41 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_42 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_43 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_44 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_45 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_46 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_47 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_48 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_49 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_50 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_51 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_52 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_53 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_54 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_55 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_56 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_57 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_58 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_59 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
-xmt1_60 TB1 IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.73p ad=5.7p ps=32.11u pd=31.9u
+xmt1_1 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_2 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_3 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_4 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_5 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_6 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_7 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_8 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_9 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_10 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_11 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_12 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_13 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_14 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_15 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_16 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_17 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_18 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_19 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
+xmt1_20 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
 
 * segment 1 cascode gate, passed when either range bit is high
 xsg1a VTB RANGE0_H VTB1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -2,90 +2,9 @@
 .subckt almond_preamp2 IN_P IN_N G_P G_N SWREP RAIL VG_D VSS
 
 * driver pair, 41 units
-* 205u switches fully on PRE1's 0.6 V swing. Each finger is an instance of its own, so that the kit's
-* length draw averages over 41.
-xm1_1 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_2 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_3 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_4 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_5 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_6 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_7 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_8 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_9 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_10 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_11 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_12 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_13 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_14 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_15 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_16 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_17 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_18 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_19 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_20 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_21 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_22 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_23 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_24 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_25 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_26 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_27 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_28 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_29 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_30 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_31 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_32 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_33 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_34 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_35 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_36 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_37 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_38 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_39 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_40 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm1_41 G_N IN_P TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_1 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_2 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_3 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_4 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_5 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_6 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_7 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_8 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_9 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_10 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_11 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_12 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_13 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_14 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_15 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_16 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_17 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_18 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_19 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_20 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_21 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_22 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_23 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_24 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_25 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_26 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_27 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_28 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_29 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_30 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_31 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_32 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_33 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_34 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_35 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_36 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_37 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_38 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_39 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_40 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
-xm2_41 G_P IN_N TAIL VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0.9683p ad=0.9683p ps=5.509u pd=5.509u
+* 205u switches fully on PRE1's 0.6 V swing
+xm1 G_N IN_P TAIL VSS sg13_hv_nmos w=205u l=0.45u ng=41 as=39.7p ad=39.7p ps=225.9u pd=225.9u
+xm2 G_P IN_N TAIL VSS sg13_hv_nmos w=205u l=0.45u ng=41 as=39.7p ad=39.7p ps=225.9u pd=225.9u
 
 * loads R_L, 5 rsil units of 28.8 ohm to RAIL
 xrp1 RAIL RP1 VSS rsil w=4u l=15.22u

@@ -29,102 +29,58 @@ xmrep16 DREP RAIL TREP VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.192p ad=1.995p
 xmrepc VDD VCG DREP VSS sg13_hv_nmos w=1760u l=0.45u ng=176 as=337.4p ad=334.4p ps=1847.5u pd=1826.9u
 
 * tail copy, 2/3 of one output segment's tail
-* 200 of a segment's 300 bottom fingers, as 40 instances of 5 for the same reason as M_REP. Its cascode sits on
+* 200 of a segment's 300 bottom fingers, as 20 instances of 10 for the same reason as M_REP. Its cascode sits on
 * the reference cascodes' gate at their density, so TBR follows TR and the copy carries what the reference says
 * a segment carries.
 xmtcr TREP VTC TBR VSS sg13_hv_nmos w=800u l=0.45u ng=200 as=153.2p ad=152p ps=884.6u pd=876u
-xmtr1 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr2 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr3 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr4 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr5 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr6 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr7 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr8 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr9 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr10 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr11 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr12 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr13 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr14 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr15 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr16 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr17 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr18 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr19 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr20 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr21 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr22 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr23 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr24 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr25 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr26 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr27 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr28 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr29 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr30 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr31 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr32 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr33 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr34 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr35 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr36 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr37 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr38 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr39 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
-xmtr40 TBR IMSET VSS VSS sg13_hv_nmos w=30u l=0.5u ng=5 as=5.745p ad=5.7p ps=32.21u pd=31.9u
+xmtr1 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr2 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr3 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr4 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr5 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr6 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr7 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr8 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr9 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr10 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr11 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr12 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr13 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr14 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr15 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr16 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr17 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr18 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr19 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
+xmtr20 TBR IMSET VSS VSS sg13_hv_nmos w=60u l=0.5u ng=10 as=11.49p ad=11.4p ps=64.43u pd=63.8u
 
 * threshold device, a regulated diode
-* M_REP's length, 48 single 11u fingers. Its gate comes from the diode amplifier, which holds DTH at
+* M_REP's length, 24 instances of two 11u fingers. Its gate comes from the diode amplifier, which holds DTH at
 * DREP, so M_TH has the VCSEL-side device's balanced V_DS and not its own V_GS.
-xmth1 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth2 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth3 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth4 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth5 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth6 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth7 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth8 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth9 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth10 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth11 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth12 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth13 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth14 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth15 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth16 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth17 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth18 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth19 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth20 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth21 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth22 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth23 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth24 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth25 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth26 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth27 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth28 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth29 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth30 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth31 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth32 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth33 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth34 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth35 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth36 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth37 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth38 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth39 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth40 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth41 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth42 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth43 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth44 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth45 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth46 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth47 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
-xmth48 DTH VOVN TREP VSS sg13_hv_nmos w=11u l=0.45u ng=1 as=2.159p ad=2.09p ps=11.85u pd=11.38u
+xmth1 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth2 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth3 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth4 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth5 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth6 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth7 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth8 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth9 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth10 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth11 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth12 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth13 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth14 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth15 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth16 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth17 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth18 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth19 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth20 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth21 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth22 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth23 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
+xmth24 DTH VOVN TREP VSS sg13_hv_nmos w=22u l=0.45u ng=2 as=4.317p ad=4.18p ps=23.7u pd=22.76u
 
 * M_TH's bias, one source and one sink per 88u of M_TH
 xmthp1 DTH VPTH VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -344,9 +344,10 @@ The 30-sample run gave a trim code error of 2.0 LSB sigma at 4 mA, and doubling 
 kit draws each instance's length and width with 3 nm sigma whatever its area or finger count, and its threshold
 term alone scales with area. At L = 0.45 um a 3 nm longer gate moved the code by 1.2 LSB through M_REP and by 0.8
 LSB through M_TH (sensitivity bench, tt, 4 mA), so a matched device of one instance cannot get better than that.
-Matched devices are now several instances (M_REP 16, M_TH 24, the tail copy 20, each output segment's tail 30 and
-VCSEL-side device 12, PRE2's tail slave 8 and the swing replica's tail 5), and ``layout/merge_fingers.py`` deals the
-drawn fingers back to those instances by name, so the extracted netlist draws them apart too.
+Matched devices are now several instances (M_REP 16, M_TH 24, the tail copy 20, each output segment's tail 20 and
+VCSEL-side device 12, PRE2's tail slave 8, the swing replica's tail 5 and PRE1's pair 16 a side), and
+``layout/merge_fingers.py`` deals the drawn fingers back to those instances by name, so the extracted netlist draws
+them apart too.
 
 Comparator offset from VOVN's capacitance
 -----------------------------------------
@@ -399,3 +400,11 @@ the start-up at ss_cold to 5.75 us, because ISRC's gate line (about 70 pF) and t
 We kept MIP and MI at L = 20u and made larger only the devices whose mismatch counts. delta V_BE went from 16:1 to
 96:1, so that offsets in the level shift and the pair count about half as much, and a weaker MS3 holds MS1 on until
 NC is near its final level. The start-up at ss_cold is 2.66 us.
+
+Simulation time of a split core
+-------------------------------
+With every matched device split finely (M_TH 48 instances, the tail copy 40, each segment tail 60, PRE2's pair 41 a
+side and the dummy side 11), the drawn core had about ten times the MOS instances of the first cut, and CI's link run
+at ss_cold, 4 mA did not finish within its 20 minutes, while the trim bench's calibration took 9 minutes there. The
+splits that the sensitivity run showed to matter least were merged again (M_TH 24, the tail copy 20, the segment
+tails 20 each, PRE2's pair and the dummy side one instance each), at the cost of about 0.03 LSB of the budget at 4 mA.
