@@ -5,10 +5,12 @@
 .param ramp=1u dvdd_at=0 imset_at=-1
 
 * supplies
-* VDD and VLD ramp together, and DVDD starts at dvdd_at and takes as long.
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vdvdd dvdd 0 pwl({dvdd_at} 0 {dvdd_at + ramp} {dvdd})
-vld vld 0 pwl(0 0 {ramp} {vdd})
+* VDD and VLD ramp together, and DVDD starts at dvdd_at and takes as long. Their DC values hold the driver
+* at its operating point during the reference sweep, since at ss_cold that sweep stopped on a time step too
+* small in the bias PNP with every supply at zero. Each transient starts from the ramps' zero.
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vdvdd dvdd 0 dc {dvdd} pwl({dvdd_at} 0 {dvdd_at + ramp} {dvdd})
+vld vld 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * IBIAS and IMSET from VDD, in proportion until it passes 2 V, as a bench mirror would
 * IMSET also waits for imset_at and then rises in 1 us.
@@ -30,7 +32,7 @@ xdut vdd 0 dvdd dinp dinn outp outn imset ibias trim0 trim1 trim2 trim3 trim4 do
 * independent operating point
 * One finger of the VCSEL-side device at its balanced share of the segment's tail, and 88u of M_TH's device, both
 * with the source at the ideal V_TREF tap of the range and the drain 1 V above it. The DC sweep before the
-* transients finds the finger's V_GS and M_TH's threshold-point current while the supplies are still at zero.
+* transients finds the finger's V_GS and M_TH's threshold-point current.
 .param segment={range_code > 0 ? imod / 2 : imod}
 .param tap={range_code > 0 ? 15 - range_code : 16}
 vref_source ref_source 0 {vdd * tap / 52}

@@ -111,7 +111,9 @@ Supply current
 --------------
 
 The VDD current below includes IBIAS and IMSET, which the testbench draws from VDD, and excludes I_M. The figures
-come from ``make datasheet-runs`` at commit 172d666 (tt, 3.3 V, extracted core). The DVDD current was not measured.
+come from ``make datasheet-runs`` at commit 172d666 (tt, 3.3 V, extracted core), before the replica was made eight
+times larger. The DVDD current was not measured. The CI run of commit c2332c3 gives 12.5 mA at 4 mA and 14.9 mA at
+12 mA (tt, 3.3 V, 27 C), and 16.5 mA at ff_cold, 12 mA, 3.6 V; the curves below were not run again.
 
 ============ ============ ============ ============
 I_M          -40 C        27 C         85 C
@@ -127,15 +129,15 @@ Area
 ----
 
 The three drawn cells, measured as the bounding boxes of their top cells in the GDS that ``make`` writes to
-build/gds (KLayout's Python module, commit 172d666):
+build/gds (KLayout's Python module, commit c2332c3):
 
 ======================= ========= ========= ===================
 Cell                    Width     Height    Area
 ======================= ========= ========= ===================
-almond_output_stage     241.0 um  275.0 um  66263.0 um\ :sup:`2`
-almond_preamp2          131.3 um  39.6 um   5204.6 um\ :sup:`2`
-almond_replica          25.7 um   40.9 um   1050.5 um\ :sup:`2`
-Total                                       72518.1 um\ :sup:`2`
+almond_output_stage     241.0 um  275.0 um  66263 um\ :sup:`2`
+almond_preamp2          237.3 um  48.1 um   11416 um\ :sup:`2`
+almond_replica          228.9 um  40.9 um   9352 um\ :sup:`2`
+Total                                       87031 um\ :sup:`2`
 ======================= ========= ========= ===================
 
 Most of the output stage is decoupling. The other blocks (PRE1, sense, rail regulator, current loop, comparator,
@@ -211,8 +213,9 @@ specification's 45 to 55%.
 Performance
 -----------
 
-The table gives every row of the sign-off with its worst figure, from the CI run of commit 3509b69 (``.ci/run`` in a
-clean clone with an empty HOME, 1201 s on 8 cores). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
+The table gives every row of the sign-off with its worst figure, from the CI run of commit c2332c3 (``.ci/run`` in a
+clean clone with an empty HOME, on 8 cores), read from its run folders while its sign-off step was still running after
+45 minutes. That run fails the start-up row (Not met). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
 ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner or a current. The
 three drawn cells are simulated as extracted and the other blocks from their schematics ("extracted core").
 
@@ -227,37 +230,37 @@ three drawn cells are simulated as extracted and the other blocks from their sch
      - Source
    * - Eye crossing
      - 45 to 55%
-     - 47.9%
-     - tt, 12 mA (range 47.9 to 50.7%)
+     - 47.5%
+     - tt, 12 mA (range 47.5 to 50.5%)
      - extracted core
    * - Eye crossing, six mismatch samples
      - 45 to 55%
-     - 45.5%
-     - tt, 12 mA, sample 1 (range 45.5 to 54.2%)
+     - 46.4%
+     - tt, 12 mA, sample 1 (range 46.4 to 50.2%)
      - extracted core
    * - 20-80% rise and fall at 12 mA
      - 250 ps or less
-     - 168 ps and 176 ps
+     - 155 ps and 158 ps
      - ss_hot
      - extracted core
    * - Eye height, share of I_M
      - 70% or more
-     - 95.1%
-     - ss_hot, 4 mA
+     - 92.0%
+     - tt, 4 mA, sample 6 (95.2% at ss_hot, 4 mA on nominal devices)
      - extracted core
    * - Off-side current at ss_cold, 4 mA
      - 2% or less
-     - 0.96%
+     - 0.92%
      - ss_cold, 4 mA
      - extracted core
    * - Off-side current, every corner (project's own)
      - 3% or less
-     - 2.72%
+     - 2.90%
      - ss_hot, 12 mA
      - extracted core
    * - Dummy's DC share with the VCSEL side fully on (project's own)
      - 3% or less
-     - 3.19%, not met
+     - 3.06%, not met
      - ss_hot, 12 mA
      - extracted core
    * - Calibration, cycles of 10 MHz
@@ -268,42 +271,42 @@ three drawn cells are simulated as extracted and the other blocks from their sch
    * - Final code against the 32-code sweep's best
      - 2 LSB or less
      - 1 LSB
-     - tt, 12 mA (0 or 1 everywhere)
+     - ss_cold, and ss_hot at 4 mA (0 or 1 everywhere)
      - extracted core
    * - The same, six mismatch samples
      - 2 LSB or less
-     - 3 LSB, not met
-     - tt, 4 mA, sample 6 (2 of 12 outside)
+     - 1 LSB
+     - tt (-1 to +1 over the 12 cases)
      - extracted core
    * - Supply current excluding I_M at tt, 12 mA
      - 18 mA or less
-     - 11.2 mA
+     - 14.9 mA
      - tt, 12 mA
      - extracted core
    * - Comparator offset, sigma of 20 samples
      - 1.5 mV or less
-     - 0.56 mV
+     - 0.61 mV
      - tt
      - schematic
    * - Start-up after VDD reaches 90%
      - 5 us or less
-     - 2.88 us
-     - ss_hot, 12 mA
+     - 2.91 us where it ran, not met
+     - ss_hot, 12 mA; ff_cold, 12 mA fails one case, ss_cold did not run
      - extracted core
    * - Phase margin of the rail, current, drain, diode and tail loops
      - 45 degrees or more
-     - 86.5, 72.5, 87.7, 60.0 and 83.2 degrees
+     - 91.6, 69.9, 88.7, 99.8 and 80.6 degrees
      - worst of each loop
      - extracted core
    * - Replica and M_TH drains against the output device's (project's own)
      - within 25 mV
-     - 11.2 and 15.8 mV
-     - ff_cold, 12 mA
+     - -9.2 and 14.9 mV
+     - M_REP -9.2 to +7.0 mV, M_TH -4.6 to +14.9 mV (ff_cold, 12 mA)
      - extracted core
    * - M_TH's bias against its threshold point (project's own)
      - within 5%
-     - -1.3 to +1.9%
-     - ff_cold
+     - -1.3 to +1.5%
+     - ss_hot and ff_cold
      - schematic
    * - Code shift when calibrated on a ramping supply (project's own)
      - 1 LSB or less
@@ -312,18 +315,18 @@ three drawn cells are simulated as extracted and the other blocks from their sch
      - extracted core
    * - Model against transistors on crossing at 8 mA
      - 2 points or less
-     - 1.82 points
-     - ss_cold (0.87 to 1.82)
+     - 1.70 points
+     - ss_hot (0.68 to 1.70)
      - model and extracted core
    * - Crossing on the model at 4, 8 and 12 mA (stretch)
      - 48 to 52%
-     - 40.7%, not met
-     - ss_cold, 12 mA (40.7 to 48.5%)
+     - 44.0%, not met
+     - ss_hot, 12 mA (44.0 to 48.2%)
      - model
    * - Estimated rms jitter on the model (stretch)
      - 3 ps or less
-     - 0.16 ps
-     - ss_hot, 4 mA (0.09 to 0.16 ps)
+     - 0.15 ps
+     - ss_hot, 4 mA (0.07 to 0.15 ps)
      - model, from .noise
    * - Calibration logic bench and Icarus reset test
      - no failure, no unknown output
@@ -341,15 +344,10 @@ Not met
 
 These items are open in the sign-off, and every sign-off run prints them as open.
 
-* The final trim code misses the sweep's best by more than 2 LSB in some mismatch samples. The worst is 3 LSB, with
-  2 of the 12 cases outside (CI run of commit 3509b69, extracted core), and 9 of 60 cases miss over 30 samples
-  (``make mismatch``, schematic). In the worst sample the replica reads the overdrive 2.9% high and the swing
-  replica reads PRE2's swing 7 mV low, so the spread comes from several devices at once and about three times less
-  sigma is needed.
-  Three attempts have not brought it inside: the first cut with a plain-diode M_TH on a beta multiplier (7 and
-  5 LSB), a regulated M_TH at the sensed drain with a threshold-point bias and a balance-point testbench (5 and
-  4 LSB), and M_REP with its tail copy doubled (worst sample still 5 LSB).
-* The dummy carries 3.19% of I_M at ss_hot, 12 mA with the VCSEL side fully on (schematic), against the project's
+* The start-up bench's DVDD-late case at ff_cold, 12 mA stops on a time step too small in the bias PNP and reads
+  1000 us, and in the same run its reference sweep at ss_cold stopped the same way with every supply at zero. The
+  sweep is mended in the bench since (the supplies have DC values for it), the DVDD-late case is open.
+* The dummy carries 3.06% of I_M at ss_hot, 12 mA with the VCSEL side fully on (extracted core), against the project's
   3%, because the on device has 0.39 V of V_DS against 0.53 V of V_DSsat. A lower V_TREF tap (11/52 VDD) gives
   2.90% but moves the 12 mA crossing at ss_hot from 47.8% to 46.6%, so it was not kept.
 * The DIN range edges (0.3 and 2 V differential) were run at tt only. At 2 V the 12 mA crossing is 46.5%
@@ -358,10 +356,9 @@ These items are open in the sign-off, and every sign-off run prints them as open
   and 3.71% at 12 mA (ss_bcs_hot), above the 2% and 3% held at the locked corners.
 
 The stretch row on the model's crossing (48 to 52%) is missed too, and is printed without gating anything. At 12 mA
-the model gives 40.7% at ss_cold and 43.8% at ss_hot, where the transistors give about 48%, because its single tail
+the model gives 45.8% at ss_cold and 44.0% at ss_hot, where the transistors give 48.7 and 47.7%, because its single tail
 capacitance at 1 GHz cannot describe the tail cascode out of saturation at balance (Eye model). The model's curves
 at 12 mA on the slow corners should not be read as the crossing.
 
-One more miss lies outside the sign-off's own runs. Over 30 mismatch samples (``make mismatch``, schematic, before
-the drawn cells were extracted) the 12 mA crossing left the 45 to 55% range once, at 44.1% in sample 11, while the
-six samples that CI runs all pass (Mismatch).
+The 30-sample run of the trim bench was not made for this design, so the code error's spread over 30 samples has
+no measured figure (Mismatch).

@@ -30,8 +30,8 @@ extracted figures come from CI's ``signoff run``.
      - M_TH's bias leaving through the replica's sink, so M_REP ran 25% low at 4 mA
      - blocker
      - M_TH's own sink at TREP, copied from a long-L diode fed by the same PMOS leg as M_TH (almond_bias, almond_replica)
-     - trim prints ``rep_current_error_pct``, the current of a bench copy of M_REP at its node voltages against a
-       twelfth of one segment's tail at balance
+     - trim prints ``rep_current_error_pct``, M_REP's current density (the sum over its instances) against the
+       VCSEL-side device's at balance (a bench copy of M_REP against a twelfth of the tail before R24)
      - tt and corner runs: -0.53 to +0.72%
    * - R3
      - The tail dropping at the crossing instant and losing part of I_M
@@ -274,13 +274,74 @@ I_M, and every servo, sense and replica device's V_DS - V_DSsat).
    * - S6
      - The README named M_REP's current as I_M/20
      - minor
-     - Corrected: I_M/12 with one segment, I_M/24 with two
+     - Corrected: I_M/12 with one segment, I_M/24 with two (2I_M/3 and I_M/3 since R24)
      - none needed
 
 Checked and sound in the same reading: the servo's phase margin at the range edges and over six samples (86.8 to
 87.6 degrees), every servo and sense device saturated (least margin 81 mV, the drain amplifier's output PMOS at
 ss_cold, 3.6 V, 6.5 mA), the level shifters at DVDD 1.08 V against VDD 3.0 and 3.6 V, the idle segment's tail
 (held at OUT_P through the idle device, 2.4 fA in its cascode), and the replica's drains at the range edges.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once more against its netlists (R23 to R28). The figures in this table come from
+runs on the drawn cells as extracted unless they say otherwise, and the runs are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Result
+   * - R23
+     - The trim bench's truth took vth from a mismatch-free copy, so it carried the real device's own threshold
+       shift
+     - major
+     - The truth is V_GS less the current-weighted vth of the VCSEL-side device's own instances, found by their
+       nets in the netlist, so it holds for the schematic and the extracted cell alike
+     - tests/test_trim_truth.py (a 4 mV delvto on every instance moves the truth by -4.000 mV, one instance by its
+       share), trim_code_mismatch
+     - The truth tests pass (make test). CI run of c2332c3: code error -1 to +1 LSB over the six samples at 4 and 12 mA
+   * - R24
+     - One length draw per matched device, whatever its size, and a budget of 1.6 LSB sigma
+     - blocker
+     - Matched devices made of several instances, dealt their drawn fingers by ``layout/merge_fingers.py``;
+       M_REP and its tail copy eight times larger, M_TH six times, PRE2's tail slaves 3 um long, wider rsil
+       units, input filters on the comparator (doc/mismatch.rst)
+     - ``make sensitivity``, ``make mismatch``, trim_code_mismatch
+     - Sensitivity, tt: 0.60 LSB at 4 mA and 0.53 at 12 mA over the device groups, about 0.64 LSB with the comparator, rsil and bias (doc/mismatch.rst). Supply 14.9 mA at tt, 12 mA. The 30-sample trim run was not made for this design
+   * - R25
+     - +1 LSB on nominal devices at 12 mA at every corner
+     - major
+     - A step in M_TH's bias from the range lines, +2.5% a range above range 0 (almond_bias)
+     - ``make sensitivity`` with groups=0 at 4, 10.5, 10.6 and 12 mA, trim at every corner
+     - Before the step, the analog error on nominal devices rose from -0.15 LSB at 4 mA to +0.66 at 12 mA (tt) and +0.91 (ss_cold). CI run of c2332c3, with the step: code error 0 at tt, 0 or +1 at ss_cold and ss_hot, 0 at ff_cold, at 4 and 12 mA. The step was not yet checked with the sensitivity bench
+   * - R26
+     - M_TH's bias had 4% sigma over 20 samples against the 5% row
+     - major
+     - delta V_BE at 96:1 in place of 16:1, the pair, mirror, level shift and flat current larger and made of several instances, a weaker MS3 in the start-up
+     - the bias bench over 20 samples at ss_cold and ss_hot
+     - Bias bench, schematic, 20 samples: 1.42% sigma at ss_cold (-3.1 to +2.8%), 1.02% at ss_hot (-3.0 to +1.6%); nominal -1.3 to +1.5% at the four corners
+   * - R27
+     - The eye window held 119 of 127 bits and missed the two edges with the most intersymbol interference
+     - major
+     - The pattern runs 16 bits of pre-roll, and the eye reads exactly one cyclic period (3612.8 to 3714.4 ns)
+       holding every edge, after checking that the 4 UI before it repeat its last 4 UI
+     - tests/test_eye.py (a waveform where only those two edges are slow), the link at every corner
+     - Link at tt on the drawn cells: 50.27% and 48.10% at 4 and 12 mA against 50.05% and 47.93% with the old window; CI run of c2332c3: 47.5 to 50.5% over the corners
+   * - R28
+     - The start-up bench judged settling against its own final state, with 1 us ramps only
+     - major
+     - Each case (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late) is judged at its end against an
+       independent operating point: RAIL - TREP against a bench device's V_GS (30 mV), PRE2's tail against
+       its set current (10%), M_TH's current against its threshold point (20%)
+     - the startup bench at the four corners, the bias_startup_device fault
+     - CI run of c2332c3: tt, ss_hot and ff_cold at 4 mA settle within 2.92 us; the DVDD-late case at ff_cold, 12 mA stops on a time step too small in the bias PNP and reads 1000 us, and the reference sweep at ss_cold stopped the same way (mended in the bench since). Listed in signoff/pending. The bias_startup_device fault: the new bench reads 1000 us in every case at tt and ss_cold, 12 mA; the old bench failed on it too, because VOVN drifted by 20 uV near 0 V
 
 Corners
 -------
@@ -334,18 +395,17 @@ The slowest start-up (ss_hot, 12 mA) is set by the tail servo's output, 4.76 us 
 Mismatch
 --------
 
-Six samples at tt (``signoff sim signoff/almond.toml trim link --corner tt --samples 6``) give crossings of 47.7 to
-52.8% at 4 mA and 45.6 to 50.1% at 12 mA, and trim code errors of -1 to +5 LSB, two of twelve above the 2 LSB row.
-In the worst sample (sample 2) the replica reads the overdrive 2.9% high, about 3 LSB, and the swing replica reads
-PRE2's swing 7 mV low, 1.5 LSB more. Doubling M_REP and its tail copy left that sample at 5 LSB (trim bench,
-4 mA, six samples), so the error is not in M_REP's area alone. The three attempts are listed with the row in
-signoff/pending, and ``make mismatch`` (doc/mismatch.rst) gives the spread over 30 samples.
+Six samples at tt in the CI run of commit c2332c3 give crossings of 48.3 to 50.2% at 4 mA and 46.4 to 47.8% at
+12 mA, and trim code errors of -1 to +1 LSB. The budget of the calibration across mismatch, the sensitivity run and
+the partial 30-sample run are in doc/mismatch.rst.
 
 CPU time
 --------
 
-In the tt and corner runs a trim run took 198 to 353 s of ngspice CPU time (``simulation_cpu_s``) and a link run 98
-to 294 s of analysis time, both longest at ss_cold, on a machine shared with other runs.
+In the CI run of commit c2332c3 a trim run took 121 to 343 s of ngspice CPU time (``simulation_cpu_s``), longest at
+ss_cold, against 198 to 353 s before the sweep became a transient. The split of the drawn core into instances made
+every transient slower: a link run at ss_cold took about 10 minutes where it took about 4, and the whole CI run took
+more than 45 minutes against the 30 that the plan allows.
 
 Changes against the plan
 ------------------------
@@ -358,12 +418,16 @@ have not had a review of their own yet.
   for every range").
 * A servo OTA sets the reference cascodes' gate VTC so that the reference bottom sees the tail bottom's V_DS (R17),
   with a start-up follower from VTB (Design failures, "Servo start-up with VTC low").
-* The replica is not segmented. M_REP runs at a twelfth of one segment's tail, and the IMSET gate line gives each
-  active segment the same current, so M_REP sits at the VCSEL-side device's density in every range.
+* The replica is not segmented. M_REP has 4/3 of one segment's VCSEL-side width and runs at 2/3 of one
+  segment's tail, and the IMSET gate line gives each active segment the same current, so M_REP sits at the
+  VCSEL-side device's density in every range. It is eight times the first cut's M_REP, for its mismatch (R24).
 * almond_sense, a block of its own, filters OUT_P and shifts it down by a slave of PRE2's tail through rsil units,
   and holds both replica drains at that level.
 * The comparator has a static pre-amplifier in front of the StrongARM latch, fed from the IBIAS gate line, so
   almond_comparator has an IBIAS port (Design failures, "Comparator decisions lost to its own kick").
+* The comparator's inputs pass through 2k and 0.94 pF each, so that the latch's kick sees the same impedance on
+  SWREP and VOVN (Design failures, "Comparator offset from VOVN's capacitance").
+* M_TH's bias steps up by about 2.5% for each range above range 0, from the range lines (R25).
 * almond_top has a DONE input from almond_cal, which switches the DAC's half-LSB unit on once the search is done.
 * The output devices are 126 um on the VCSEL side and 115.5 um on the dummy side in each segment.
 * The current loop's op-amp has an NMOS input pair driven directly by SET and VOVN, without input level shifters.

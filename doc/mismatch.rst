@@ -1,47 +1,141 @@
 Mismatch
 ========
 
-``make mismatch`` runs the trim and link benches at tt with 30 fixed-seed mismatch samples at 4 and 12 mA
-(``signoff sim signoff/almond.toml link trim --corner tt --samples 30``), outside CI. The figures below come from
-one such run on the schematic, before the drawn cells were simulated as extracted. It took 84 minutes on four
-cores. The first six samples are the ones that CI runs for the crossing_mismatch and trim_code_mismatch rows.
+The trim code is only as good as the match between the devices that measure the overdrive and the ones that
+carry the signal. We budget that match with a sensitivity run, and check it with a 30-sample run of the whole
+driver. Both run outside CI. CI itself runs six fixed-seed samples at tt for the crossing_mismatch and
+trim_code_mismatch rows.
 
-.. list-table::
-   :header-rows: 1
+How the kit draws mismatch
+--------------------------
 
-   * - Figure
-     - 4 mA
-     - 12 mA
-   * - Crossing, lowest to highest (%)
-     - 45.6 to 52.8
-     - 44.1 to 50.9
-   * - Crossing, mean and sigma (%)
-     - 49.5, 1.8
-     - 47.7, 1.6
-   * - Samples outside 45 to 55%
-     - 0
-     - 1 (sample 11)
-   * - Samples below 47%
-     - 3
-     - 10
-   * - Off-side share, highest (%)
-     - 1.95
-     - 1.85
-   * - Trim code error, lowest to highest (LSB)
-     - -5 to +5
-     - -4 to +4
-   * - Trim code error, sigma (LSB)
-     - 2.0
-     - 1.6
-   * - Samples beyond 2 LSB
-     - 4
-     - 5
+The hv MOS mismatch library draws each instance's threshold with a sigma of 7 mV / sqrt(W L) (4.5 mV for PMOS, W
+and L in um), and its length and width with 3 nm each, whatever the instance's area or finger count. At L = 0.45 um
+a 3 nm longer gate raises vth by about 1.3 mV and lowers beta by 0.67%. A matched device drawn as one instance of
+many fingers therefore never gets better than one draw of its length, which is why doubling M_REP in the first cut
+changed nothing (Design failures, "One length draw for a whole matched device"). rppd and rsil draw their sheet
+resistance per instance too (1.5% for rppd).
 
-Both mismatch rows miss over 30 samples. The crossing misses once, at 12 mA in sample 11 (44.1%), where the code
-ended 2 LSB above the best one and the replica read V_OV 2.4% high. At 12 mA the crossing sits 2.3 points below
-50% on average, so a sample needs less error to leave the range there than at 4 mA.
+So every matched device is now made of several instances, and ``layout/merge_fingers.py`` deals the drawn fingers
+back to the schematic's instances, so that the extracted netlist draws them apart as well.
 
-The trim code misses in 9 of 60 cases. Its spread comes from several devices at once: in the worst of the first six
-samples the replica read V_OV 2.9% high and the swing replica read PRE2's swing 7 mV low (Design review,
-Mismatch). Doubling M_REP did not change that sample, so less sigma is needed from several devices at once and not from
-M_REP alone. The row is listed in signoff/pending with the three attempts so far.
+==================================== ============================ ===========================================
+Device                               As drawn before              Now
+==================================== ============================ ===========================================
+M_REP                                21u, one instance            16 instances of 10.5u (8 times the current)
+Replica tail copy                    150u/0.5u, one instance      20 instances of 60u/0.5u
+M_TH                                 88u, one instance            24 instances of 22u, six source and sink units
+Output segment tail                  1800u/0.5u, one instance     20 instances of 90u/0.5u
+VCSEL-side device                    one instance                 12 single-finger instances
+PRE2 tail slave, swing replica tail  410u/1u and 50u/1u           8 of 51.25u/3u and 5 of 10u/3u
+PRE1 pair                            one instance a side          16 instances a side
+R_L and the swing replica's ladder   rsil 2u x 7u                 rsil 4u x 15.22u, same resistance
+PRE1 loads                           one rppd each                two in series, twice in parallel
+==================================== ============================ ===========================================
+
+Sensitivity
+-----------
+
+``make sensitivity`` (``benches/sensitivity.py``) finds the balance point of the output pair, reads the replica's
+overdrive and the device's own V_GS - V_TH there, and the swing and the swing replica's figure at codes 15 to 17.
+From those it works out the code the search would settle on and the sweep's best code, both unrounded. It then
+moves one group at a time by the one-sigma draw of the group's mean (each instance by its own sigma over sqrt(n))
+in threshold, and then in length, and prints the shift of the code error. The table comes from its run at tt on
+the drawn cells as extracted, in LSB.
+
+The first column was run on the design of commit 0554297 with its output stage already split into three VCSEL-side
+and six tail instances. The other two were run with M_TH as 48 instances, the tail copy as 40 and each segment tail
+as 60. Those were merged back to 24, 20 and 20 to save simulation time (Design failures, "Simulation time of a split
+core"), which raises their length terms by sqrt 2, sqrt 2 and sqrt 3. The last row gives the total with that
+included, worked out from the table and not simulated.
+
+=============================== ===================== ===================== =====================
+Group                           Before, 4 mA          Now, 4 mA             Now, 12 mA
+=============================== ===================== ===================== =====================
+M_REP                           0.71, 1.17            0.25, 0.30            0.21, 0.25
+Replica tail copy               0.52, 0.66            0.18, 0.10            0.16, 0.10
+M_TH                            0.35, 0.80            0.14, 0.11            0.12, 0.09
+Segment 0 tail                  0.15, 0.28            0.15, 0.09            0.13, 0.08
+Swing replica tail              0.54, 0.31            0.18, 0.05            0.17, 0.05
+VCSEL-side device, segment 0    0.00, 0.30            0.00, 0.14            0.06, 0.08
+VCSEL-side device, segment 1    idle                  idle                  0.06, 0.07
+PRE2 tail slave                 0.19, 0.31            0.06, 0.04            0.06, 0.04
+M_TH source and sink units      0.06, 0.03            0.02, 0.01            0.02, 0.01
+Total of the groups (rms)       2.0                   0.57                  0.49
+Total, merged back (rms)                              0.60                  0.53
+=============================== ===================== ===================== =====================
+
+Each cell gives the threshold draw first and the length draw second. The rms total leaves out the comparator (0.56
+mV sigma, about 0.17 LSB), the rsil units (0.07%, from the swing_replica row over 100 samples) and M_TH's bias chain
+(see below), which the run does not move. With those the sum is about 0.64 LSB at 4 mA.
+
+M_REP is still the largest term. Its length term only falls with more instances, and each instance is one finger at
+the output device's current density, so more of it costs supply current: 16 instances take 4 mA at I_M = 12 mA,
+and the supply current is 14.8 mA there (tt, link bench, extracted).
+
+M_TH's bias
+-----------
+
+M_TH sits at its threshold point, so an error x in its bias current moves its V_GS by n U_T ln(1 + x), about
+0.1 LSB at 4 mA for each percent. The first bias chain had 3.2% sigma at ss_cold and 2.1% at ss_hot over 20
+samples, with samples out to -7.6 and +7.6% (bias bench, schematic). The level shift and the pair now work on a
+96:1 delta V_BE in place of 16:1, so their offsets count about half as much, and the NMOS mirror, the pair, the level
+shift and the flat current are larger and made of several instances. Over the same 20 seeds the bias now has 1.42%
+sigma at ss_cold (-3.1 to +2.8%) and 1.02% at ss_hot (-3.0 to +1.6%), and the nominal mth_bias row stays within
+-1.3 to +1.5% at the four corners (``signoff sim signoff/almond.toml bias --corner ss_cold,ss_hot --samples 20``).
+The largest term left is the IBIAS diode that every NMOS sink in the IP shares.
+
+Systematic error
+----------------
+
+On nominal devices the replica read the overdrive high by an amount that grew with the range, because each
+range takes a lower V_TREF tap and so a lower TREP. The analog code error (``make sensitivity`` with
+``--at groups=0``, drawn cells extracted, before the step below) was:
+
+=========== ======= ========= ========= =========
+I_M         tt      ss_cold   ss_hot    ff_cold
+=========== ======= ========= ========= =========
+4 mA        -0.15   +0.33     +0.01     +0.03
+10.5 mA     +0.46   +0.76     +0.59     +0.56
+10.6 mA     +0.64   +0.89     +0.77     +0.72
+12 mA       +0.66   +0.91     +0.73     +0.75
+=========== ======= ========= ========= =========
+
+and at tt +0.12 at 6.5 mA, +0.10 at 6.6 mA and +0.21 at 8.5 mA. Raising M_TH's bias lowers the reading by
+n U_T ln(1 + x), so the bias block now adds a step to M_TH's bias from the range lines: +2.5% in range 1, +5.1% in
+range 2 and +7.7% in range 3 at tt (+2.7, +5.4 and +8.2% at ss_cold), from switched stacks of small mirror units
+(bias bench, ``--at range=0,1,2,3``). Over 20 samples the range 3 step varies by 0.035% at most.
+
+Thirty samples
+--------------
+
+``make mismatch`` runs the link and trim benches at tt with 30 fixed-seed samples at 4, 6.6 and 12 mA. The run
+was not finished for this design. It was started on commit 3550259, whose core was split more finely than now
+(M_TH 48 instances, the tail copy 40, the segment tails 60, PRE2's pair 41 and the dummy side 11 a side), and was
+stopped when that split proved too slow for CI, with every link run at 4 mA, 29 at 6.6 mA and 18 at 12 mA done and
+no trim run. Those link runs give:
+
+=================================== ============ ============ ============
+Figure                              4 mA         6.6 mA       12 mA
+=================================== ============ ============ ============
+Samples run                         30           29           18
+Crossing, lowest to highest (%)     47.75-50.11  46.45-48.60  46.27-47.56
+Crossing, mean and sigma (%)        49.07, 0.58  47.61, 0.49  46.92, 0.41
+Samples outside 45 to 55%           0            0            0
+Samples below 47%                   0            3            9
+Off-side share, highest (%)         1.47         1.83         1.48
+=================================== ============ ============ ============
+
+Before, 30 samples gave a crossing sigma of 1.8 points at 4 mA and 1.6 at 12 mA (44.1% at worst). Most of that
+spread was the chain's input offset and not the trim. The balance point of the output pair, referred to the data
+source, moved by 10 to 16 mV between samples, and the crossing followed it at about 0.2 points per mV, because the
+bench's 0.2 V at the pins with 60 ps edges turns an offset into pulse width. PRE1's pair was one instance a side,
+so its offset carried one length draw of each device. With PRE1's pair at 16 instances a side the spread at 4 mA fell
+to 0.58 points. The crossing now sits low at 12 mA, and not because of mismatch. Splitting devices into instances
+moved the nominal crossing down by 1.1 points at 4 mA and 0.9 at 12 mA (tt, link bench), of which 0.6 came from
+PRE1's pair, 0.4 from the dummy side and 0.2 from PRE2's pair, although the nets and total sizes are the same. We
+did not find why. The dummy side and PRE2's pair are one instance again, and nothing was done yet to centre the
+12 mA crossing.
+
+The code error's sigma over 30 samples, which the budget puts at about 0.64 LSB at 4 mA, has no measured figure for
+this design. CI's six samples at 4 and 12 mA are the only trim runs across mismatch (README, Results).

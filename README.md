@@ -65,40 +65,43 @@ of IMSET or RANGE needs a new calibration.
 
 ## Results
 
-The figures below come from the CI run of commit 3509b69 (`.ci/run` in a clean clone with an empty HOME, which took
-1201 s on 8 cores). The three drawn cells (almond_preamp2, almond_replica and almond_output_stage) were simulated as
-extracted, with their fingers joined, and the other blocks from their schematics. Each figure is the worst over the
-locked corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the
-row names a corner. The datasheet (doc/datasheet.rst) gives the same table with its curves.
+The figures below come from the CI run of commit c2332c3 (`.ci/run` in a clean clone with an empty HOME, on 8
+cores). That run was still in its sign-off step when this was written, after more than 45 minutes, and it fails the
+start-up row (see below), so the commit is not signed off. The three drawn cells (almond_preamp2, almond_replica and
+almond_output_stage) were simulated as extracted, with their fingers dealt to the schematic's instances, and the
+other blocks from their schematics. Each figure is the worst over the locked corners (tt at 3.3 V and 27 C, ss_cold
+and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Eye crossing | 45 to 55% | 47.9 to 50.7% | 47.9% at tt, 12 mA |
-| Eye crossing, six mismatch samples | 45 to 55% | 45.5 to 54.2% | tt, 12 mA, sample 1 |
-| 20-80% rise / fall at 12 mA | 250 ps or less | 168 / 176 ps | ss_hot |
-| Eye height, share of I_M | 70% or more | 95.1% | ss_hot, 4 mA |
-| Off-side current at ss_cold, 4 mA | 2% or less | 0.96% | |
-| Off-side current, every corner (project's own) | 3% or less | 2.72% | ss_hot, 12 mA |
+| Eye crossing | 45 to 55% | 47.5 to 50.5% | 47.5% at tt, 12 mA |
+| Eye crossing, six mismatch samples | 45 to 55% | 46.4 to 50.2% | tt, 12 mA, sample 1 |
+| 20-80% rise / fall at 12 mA | 250 ps or less | 155 / 158 ps | ss_hot |
+| Eye height, share of I_M | 70% or more | 92.0% | tt, 4 mA, sample 6 |
+| Off-side current at ss_cold, 4 mA | 2% or less | 0.92% | |
+| Off-side current, every corner (project's own) | 3% or less | 2.90% | ss_hot, 12 mA |
 | Calibration, cycles of 10 MHz | 40 or fewer | 32 | everywhere |
-| Final code against the 32-code sweep's best | 2 LSB or less | 1 LSB | |
-| The same, six mismatch samples | 2 LSB or less | 3 LSB, 2 of 12 outside | tt, 4 mA, not met |
-| Supply current excluding I_M at tt, 12 mA | 18 mA or less | 11.2 mA | |
-| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.56 mV | tt |
-| Start-up after VDD reaches 90% | 5 us or less | 2.88 us | ss_hot, 12 mA |
-| Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 86.5, 72.5, 87.7, 60.0, 83.2 | |
-| Code shift when calibrated on a ramping supply (project's own) | 1 LSB or less | 0 | |
-| Model against transistors on crossing at 8 mA | 2 points or less | 1.82 points (model low) | ss_cold |
-| Crossing on the model at 4, 8 and 12 mA (stretch) | 48 to 52% | 40.7 to 48.5% | ss_cold, 12 mA, not met |
-| Estimated rms jitter on the model, from .noise (stretch) | 3 ps or less | 0.16 ps | ss_hot, 4 mA |
-| Logic bench and Icarus reset test | no failure, no unknown | 0, 0 | |
-| almond_cal through the OpenROAD flow | no violation, slack 0 or more | 0 violations, setup 69.4 ns, hold 0.13 ns | slow and fast, 5% derate |
+| Final code against the 32-code sweep's best | 2 LSB or less | 1 LSB | ss_cold, and ss_hot at 4 mA |
+| The same, six mismatch samples | 2 LSB or less | 1 LSB | -1 to +1 over the 12 cases |
+| Supply current excluding I_M at tt, 12 mA | 18 mA or less | 14.9 mA | |
+| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.61 mV | tt |
+| Start-up after VDD reaches 90% | 5 us or less | 2.91 us where it ran | ss_hot, 12 mA; not met at ff_cold, 12 mA and not run at ss_cold |
+| Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 91.6, 69.9, 88.7, 99.8, 80.6 | |
+| Model against transistors on crossing at 8 mA | 2 points or less | 1.70 points | ss_hot |
+| Crossing on the model at 4, 8 and 12 mA (stretch) | 48 to 52% | 44.0 to 48.2% | ss_hot, 12 mA, not met |
+| Estimated rms jitter on the model, from .noise (stretch) | 3 ps or less | 0.15 ps | ss_hot, 4 mA |
 
-The items still open are in signoff/pending: the trim code across mismatch (three attempts recorded there), the
-dummy's DC share at ss_hot, 12 mA (3.19% against the project's 3%), the DIN range edges away from tt, and the
-off-side share at the hot crossings with 3.0 V. The model sits 0.9 to 1.8 points below the
-transistors at 8 mA, and far below them at 12 mA on the slow corners (doc/model.rst). The corner, crossing and
-mismatch runs behind the design are in doc/design_review.rst, doc/crossings.rst and doc/mismatch.rst, and the drawn
-cells in doc/layout.rst.
+The start-up bench now runs five cases at each corner (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late) and
+judges their end against an operating point of its own. In that run its reference sweep at ss_cold stopped on a time
+step too small in the bias PNP with every supply at zero, and at ff_cold, 12 mA the DVDD-late case stopped the same
+way. The first is mended in the bench (the supplies have DC values for the sweep); the second is open and listed in
+signoff/pending. In the same run the logic bench and the Icarus reset test gave 0 failures and 0 unknowns, and the flow 0
+violations with 69.4 ns of setup slack. The fault runs had not been reported when this was written.
+
+The items still open are in signoff/pending: the start-up case above, the dummy's DC share at ss_hot, 12 mA
+(3.06% against the project's 3%), the DIN range edges away from tt, and the off-side share at the hot crossings
+with 3.0 V. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
+doc/design_review.rst and doc/crossings.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
 
