@@ -94,8 +94,9 @@ and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a co
 The start-up bench now runs five cases at each corner (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late) and
 judges their end against an operating point of its own. In that run its reference sweep at ss_cold stopped on a time
 step too small in the bias PNP with every supply at zero, and at ff_cold, 12 mA the DVDD-late case stopped the same
-way. The first is mended in the bench (the supplies have DC values for the sweep); the second is open and listed in
-signoff/pending. In the same run the logic bench and the Icarus reset test gave 0 failures and 0 unknowns, and the flow 0
+way. The first is mended in the bench (the supplies have DC values for the sweep), and a run at ss_cold since got
+through the sweep and the 1 us and 100 us cases, while its 1 ms case had not finished after 10 minutes. The second
+is open and listed in signoff/pending. In the same run the logic bench and the Icarus reset test gave 0 failures and 0 unknowns, and the flow 0
 violations with 69.4 ns of setup slack. The fault runs had not been reported when this was written.
 
 The items still open are in signoff/pending: the start-up case above, the dummy's DC share at ss_hot, 12 mA
@@ -118,11 +119,12 @@ Run the tests:
     make test
 
 `make` also draws almond_preamp2, almond_replica and almond_output_stage (`build/gds`) and writes the netlists that
-the main configuration simulates for them (`build/merged`). `make mismatch` runs 30 mismatch samples of the trim
-and link benches and `make crossings` each block's bench at the crossings of the ranges, both outside CI
-(doc/mismatch.rst, doc/crossings.rst). `make model-curves` sweeps the eye model over I_M and temperature at the four
-corners, `make datasheet-runs` runs the link bench behind the datasheet's curves, and `make datasheet-figures`
-draws the datasheet's pictures from them (doc/model.rst, doc/datasheet.rst).
+the main configuration simulates for them (`build/merged`). `make mismatch` runs 30 mismatch samples of the trim and
+link benches at 4, 6.6 and 12 mA, `make sensitivity` the trim code's shift for each matched device group, and `make
+crossings` each block's bench at the crossings of the ranges, all outside CI (doc/mismatch.rst, doc/crossings.rst).
+`make model-curves` sweeps the eye model over I_M and temperature at the four corners, `make datasheet-runs` runs
+the link bench behind the datasheet's curves, and `make datasheet-figures` draws the datasheet's pictures from them
+(doc/model.rst, doc/datasheet.rst).
 
 `.ci/run` builds everything, runs the tests and `signoff run` on each configuration in signoff/, and prints
 signoff/pending, the list of what is not met or not built yet.
