@@ -66,8 +66,10 @@ of IMSET or RANGE needs a new calibration.
 ## Results
 
 The figures below come from the CI run of commit c2332c3 (`.ci/run` in a clean clone with an empty HOME, on 8
-cores). That run was still in its sign-off step when this was written, after more than 45 minutes, and it fails the
-start-up row (see below), so the commit is not signed off. The three drawn cells (almond_preamp2, almond_replica and
+cores). Its spec step took 2836 s and ended in ERROR with 27 of 30 items passed: the start-up row (3 of 8 runs gave
+no value, see below), the comparator offset (2 of 20 samples stopped on a time step too small at a strobe edge) and
+the dummy's DC share, which is listed as open. The fault step had not finished when this was written. The commit is
+not signed off, and the whole run is far over the plan's 30 minutes. The three drawn cells (almond_preamp2, almond_replica and
 almond_output_stage) were simulated as extracted, with their fingers dealt to the schematic's instances, and the
 other blocks from their schematics. Each figure is the worst over the locked corners (tt at 3.3 V and 27 C, ss_cold
 and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner.
@@ -84,7 +86,7 @@ and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a co
 | Final code against the 32-code sweep's best | 2 LSB or less | 1 LSB | ss_cold, and ss_hot at 4 mA |
 | The same, six mismatch samples | 2 LSB or less | 1 LSB | -1 to +1 over the 12 cases |
 | Supply current excluding I_M at tt, 12 mA | 18 mA or less | 14.9 mA | |
-| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.61 mV | tt |
+| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.61 mV over 18, 2 samples gave no value | tt, not met |
 | Start-up after VDD reaches 90% | 5 us or less | 2.91 us where it ran | ss_hot, 12 mA; not met at ff_cold, 12 mA and not run at ss_cold |
 | Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 91.6, 69.9, 88.7, 99.8, 80.6 | |
 | Model against transistors on crossing at 8 mA | 2 points or less | 1.70 points | ss_hot |
@@ -99,7 +101,7 @@ through the sweep and the 1 us and 100 us cases, while its 1 ms case had not fin
 is open and listed in signoff/pending. In the same run the logic bench and the Icarus reset test gave 0 failures and 0 unknowns, and the flow 0
 violations with 69.4 ns of setup slack. The fault runs had not been reported when this was written.
 
-The items still open are in signoff/pending: the start-up case above, the dummy's DC share at ss_hot, 12 mA
+The items still open are in signoff/pending: the start-up case above, the comparator's two stopped samples, the dummy's DC share at ss_hot, 12 mA
 (3.06% against the project's 3%), the DIN range edges away from tt, and the off-side share at the hot crossings
 with 3.0 V. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
 doc/design_review.rst and doc/crossings.rst, and the drawn cells in doc/layout.rst.
