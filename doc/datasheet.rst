@@ -215,7 +215,7 @@ Performance
 
 The table gives every row of the sign-off with its worst figure, from the CI run of commit c2332c3 (``.ci/run`` in a
 clean clone with an empty HOME, on 8 cores), read from its run folders while its sign-off step was still running after
-45 minutes. That run fails the start-up row (Not met). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
+45 minutes. Its spec step ended in ERROR with 27 of 30 items passed (start-up, comparator offset, dummy share). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
 ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner or a current. The
 three drawn cells are simulated as extracted and the other blocks from their schematics ("extracted core").
 
@@ -285,8 +285,8 @@ three drawn cells are simulated as extracted and the other blocks from their sch
      - extracted core
    * - Comparator offset, sigma of 20 samples
      - 1.5 mV or less
-     - 0.61 mV
-     - tt
+     - 0.61 mV over 18 samples, not met
+     - tt (2 samples stop at a strobe edge)
      - schematic
    * - Start-up after VDD reaches 90%
      - 5 us or less
@@ -344,6 +344,8 @@ Not met
 
 These items are open in the sign-off, and every sign-off run prints them as open.
 
+* Two of the comparator bench's 20 samples stop on a time step too small at a strobe edge since the comparator's
+  inputs got their filters, so the offset row has no figure for them (0.61 mV sigma over the other 18).
 * The start-up bench's DVDD-late case at ff_cold, 12 mA stops on a time step too small in the bias PNP and reads
   1000 us, and in the same run its reference sweep at ss_cold stopped the same way with every supply at zero. The
   sweep is mended in the bench since (the supplies have DC values for it), the DVDD-late case is open.
