@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as trim_bench  # noqa: E402
-from almond.trim import TrimError, balance_point, read_table, read_values  # noqa: E402
+from almond.trim import TrimError, balance_point, read_table, read_values, spice_number  # noqa: E402
 
 # The kit's hv MOS mismatch: delvto sigma A / sqrt(W L), and w and l each drawn with 3 nm per instance.
 VTH_AREA = {"sg13_hv_nmos": 7e-3, "sg13_hv_pmos": 4.5e-3}
@@ -117,11 +117,6 @@ def cells(netlist):
 
     read(Path(netlist).resolve())
     return found
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def draws(devices, path, pattern, kind):
