@@ -36,8 +36,10 @@ save cmp_clk cmp_out swrep_source vovn_source dvdd vvdd#branch
 
 * coarse pass, 1 mV a decision from -6 to +6 mV after one decision at +12 mV
 * The first decision of each pass only sets the SR latch, which the operating point may leave undecided.
-* Keep the maximum step at 20 ns. With 100 ns one mismatch sample stopped with a too small timestep at a strobe edge.
-tran 10n 7.9u 0 20n
+* Keep the maximum step at 5 ns. With 100 ns one mismatch sample stopped with a too small timestep at a strobe edge,
+* and with 20 ns, after the comparator's input filters came in, two of 20 samples at tt stopped so at 15.05 us, and
+* one at 10.85 us once the fine pass ended at 15.0 us. With 5 ns all 20 run through (14% more run time).
+tran 10n 7.9u 0 5n
 let half = v(dvdd)[0]/2
 let vcm = v(vovn_source)[0]
 meas tran clock_first when v(cmp_clk)=$&half rise=1 td=600n
@@ -60,7 +62,9 @@ alterparam high = $&level
 alterparam back = $&level
 alterparam decisions = 24
 reset
-tran 10n 15.1u 0 20n
+* The run ends at 15.0 us, before the strobe edge at 15.05 us that falls on the ramp's last breakpoint. The coarse
+* pass bounds the offset to 0.5 mV about its centre, so the edge at 14.45 us (+0.55 mV) is the last that can flip.
+tran 10n 15.0u 0 5n
 let half = v(dvdd)[0]/2
 let vcm = v(vovn_source)[0]
 meas tran fine_flip when v(cmp_out)=$&half fall=1 td=600n
