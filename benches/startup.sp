@@ -4,6 +4,11 @@
 .param vdd=3.3 dvdd=1.2 imod=0.012
 .param ramp=1u dvdd_at=0 imset_at=-1
 
+* A 1 Tohm shunt on every node, 3.6 pA at most. It makes each time point converge in fewer iterations: before the
+* bias start-up was mended, the 1 ms ramp at ff_cold, 12 mA took 123 s with it and 313 s without, over the same
+* time points.
+.option rshunt=1e12
+
 * supplies
 * VDD and VLD ramp together, and DVDD starts at dvdd_at and takes as long. Their DC values hold the driver
 * at its operating point during the reference sweep, since at ss_cold that sweep stopped on a time step too
@@ -97,14 +102,15 @@ set mth_window = 20
 * cases: fast ramp, slow ramps, DVDD late, IMSET late
 * Each runs on after its last input reaches 90% long enough to settle. The slow ramps take long steps, since the
 * circuit follows them quasi-statically, but the 1 ms ramp at ff_cold stopped on a time step too small in the bias
-* block's PNP near 0.53 ms with steps of 1 us and 5 us, so it takes 200 ns.
+* block's PNP near 0.53 ms with steps of 1 us and 5 us, and at 0.39 ms with steps of 200 ns (12 mA, after the
+* bias start-up was mended; 1.39 V of VDD, where the comparator's clock shifter flips), so it takes 100 ns.
 set names = ( fast slow_100us slow_1ms dvdd_late imset_late )
 set ramps = ( 1u 100u 1m 1u 1u )
 set dvdd_ats = ( 0 0 0 6u 0 )
 set imset_ats = ( -1 -1 -1 -1 6u )
 set readies = ( 0.9u 90u 900u 6.9u 6.9u )
 set stops = ( 8u 108u 1.008m 14u 14u )
-set maxsteps = ( 5n 500n 200n 20n 20n )
+set maxsteps = ( 5n 500n 100n 20n 20n )
 
 save v(vdd) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.rail) v(xdut.trep) v(xdut.g_p) v(xdut.g_n)
 + v(xdut.vovn) v(xdut.vnth) v(xdut.drep) v(xdut.vtc) i(vmth_sense)

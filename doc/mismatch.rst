@@ -106,6 +106,18 @@ n U_T ln(1 + x), so the bias block now adds a step to M_TH's bias from the range
 range 2 and +7.7% in range 3 at tt (+2.7, +5.4 and +8.2% at ss_cold), from switched stacks of small mirror units
 (bias bench, ``--at range=0,1,2,3``). Over 20 samples the range 3 step varies by 0.035% at most.
 
+The 12 mA crossing
+------------------
+
+On nominal devices the 12 mA crossing sits at 47.5 to 47.7% at tt (link bench in the CI run of c2332c3, and the runs
+below), and the trim code cannot move it. With the code held (``link_code``, tt, 12 mA, drawn cells extracted,
+``signoff sim`` on commit 9242f3d) the crossing was 47.69, 47.50, 47.28 and 47.00% at codes 13, 16, 19 and 22, about
+-0.07 points per LSB, while the off-side share fell from 1.96 to 0.82%. The slow edge is the fall, 141 ps against
+115 ps for the rise. Narrowing the dummy side from 115.5u to 105u (ten fingers, schematic, codes 16 and 17) raised the
+crossing by 1.6 points at 4 mA (49.7 to 51.3%) and by 1.2 at 12 mA (47.7 to 48.9%), but raised the off-side share by
+0.75 and 0.87 points (1.29 to 2.05% and 1.37 to 2.25%). At ss_hot, 12 mA, where the share is 2.90% now, that would
+break the 3% row, so the change was not kept and the 12 mA crossing is not centred.
+
 Thirty samples
 --------------
 
