@@ -41,6 +41,19 @@ def read_table(path, columns):
     return {name: rows[:, names.index(name)] for name in columns}
 
 
+# ngspice lines that read a DC sweep of the data drive into the balance table, for the trim and sensitivity benches
+BALANCE_READ = """\
+let drive = v(srcp) - v(srcn)
+let current_p = i(vsensep)
+let current_n = i(vsensen)
+let sense = v(xdut.xsense.sense)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {table} drive current_p current_n sense
+"""
+
+
 def balance_point(drive, current_p, current_n):
     """The drive at which both output currents are equal, by linear interpolation between sweep points.
 

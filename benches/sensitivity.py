@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as trim_bench  # noqa: E402
-from almond.trim import TrimError, balance_point, read_table, read_values, spice_number  # noqa: E402
+from almond.trim import (  # noqa: E402
+    BALANCE_READ, TrimError, balance_point, read_table, read_values, spice_number)
 
 # The kit's hv MOS mismatch: delvto sigma A / sqrt(W L), and w and l each drawn with 3 nm per instance.
 VTH_AREA = {"sg13_hv_nmos": 7e-3, "sg13_hv_pmos": 4.5e-3}
@@ -58,15 +58,7 @@ set num_threads=1
 
 BALANCE = """\
 dc vin {start} {stop} {step}
-let drive = v(srcp) - v(srcn)
-let current_p = i(vsensep)
-let current_n = i(vsensen)
-let sense = v(xdut.xsense.sense)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {table} drive current_p current_n sense
-"""
+""" + BALANCE_READ
 
 POINT = """\
 alter vin dc = {drive}
@@ -140,14 +132,7 @@ def draws(devices, path, pattern, kind):
 
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or trim_bench.ERRORS.search(log):
-        raise TrimError(f"ngspice failed in {name}, see {folder / (name + '.log')}")
-    return log
+    return trim_bench.simulate(name, text, folder)
 
 
 def code_error(folder, name, dut, pins, alters, around):

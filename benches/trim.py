@@ -14,9 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from almond.trim import (  # noqa: E402
-    CODES, OUTPUT_NETS, REPLICA_NETS, TrimError, balance_point, best_code, bit_of, code_error, code_swings,
-    devices_on, held_values, hold_ends, overdrive, pwl_corners, read_table, read_values, subcircuit_devices,
-    sweep_states,
+    BALANCE_READ, CODES, OUTPUT_NETS, REPLICA_NETS, TrimError, balance_point, best_code, bit_of, code_error,
+    code_swings, devices_on, held_values, hold_ends, overdrive, pwl_corners, read_table, read_values,
+    subcircuit_devices, sweep_states,
 )
 
 SETTLED_NS = 3550
@@ -67,14 +67,7 @@ BALANCE = """\
 .control
 set num_threads=1
 dc vin -0.3 0.3 5m
-let drive = v(srcp) - v(srcn)
-let current_p = i(vsensep)
-let current_n = i(vsensen)
-let sense = v(xdut.xsense.sense)
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata balance.txt drive current_p current_n sense
+""" + BALANCE_READ.replace("{table}", "balance.txt") + """\
 .endc
 .end
 """

@@ -43,7 +43,9 @@ its own IBIAS diode.
 With 1 ns strobe edges, 1 of 20 mismatch samples stopped with a too small timestep at a strobe edge in two runs out of
 two, a different sample each time. The bench now uses 2 ns edges, and the comparator carries a 20 fF wire load on
 CMP_CLK. The deck also sets ``rshunt`` to 1 Tohm, because without it two of about a hundred hand-run samples of the
-first cut stopped during regeneration.
+first cut stopped during regeneration. Once the inputs got their filters, two of 20 samples stopped again at a strobe
+edge with a maximum step of 20 ns, and the deck now steps at most 5 ns; all 20 run through (CI run of 20f7383). The
+fine pass ends at 15.0 us, before the strobe edge at 15.05 us that falls on the ramp's last breakpoint.
 
 Results
 -------
@@ -52,6 +54,9 @@ All figures are from the schematic.
 
 ``signoff sim signoff/almond.toml comparator --corner tt`` ran 20 mismatch samples. The offset sigma is 0.560 mV, and
 the offsets span -1.375 to 0.975 mV. ``delay_ns`` spans 4.29 to 4.64 ns and ``delay_large_ns`` 3.50 to 3.59 ns.
+That run came before the input filters. With the filters and the 5 ns step (the bench of commit 1f0ada5) the same
+command gave an offset sigma of 0.621 mV, offsets of -1.275 to 0.975 mV, ``delay_ns`` of 4.27 to 4.54 ns and
+``delay_large_ns`` of 3.51 to 3.59 ns.
 
 ``signoff sim signoff/almond.toml comparator --corner ss_cold,ss_hot,ff_cold --samples 0`` gave these figures. The
 offset there is the bench's step and not a measurement, since a single unmismatched sample has no offset to find.

@@ -112,7 +112,7 @@ Supply current
 
 The VDD current below includes IBIAS and IMSET, which the testbench draws from VDD, and excludes I_M. The figures
 come from ``make datasheet-runs`` at commit 172d666 (tt, 3.3 V, extracted core), before the replica was made eight
-times larger. The DVDD current was not measured. The CI run of commit c2332c3 gives 12.5 mA at 4 mA and 14.9 mA at
+times larger. The DVDD current was not measured. The CI runs of commits c2332c3 and 20f7383 give 12.5 mA at 4 mA and 14.9 mA at
 12 mA (tt, 3.3 V, 27 C), and 16.5 mA at ff_cold, 12 mA, 3.6 V; the curves below were not run again.
 
 ============ ============ ============ ============
@@ -213,11 +213,11 @@ specification's 45 to 55%.
 Performance
 -----------
 
-The table gives every row of the sign-off with its worst figure, from the CI run of commit c2332c3 (``.ci/run`` in a
-clean clone with an empty HOME, on 8 cores), read from its run folders while its sign-off step was still running after
-45 minutes. Its spec step ended in ERROR with 27 of 30 items passed (start-up, comparator offset, dummy share). Each is the worst over the locked corners (tt at 3.3 V and 27 C,
-ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner or a current. The
-three drawn cells are simulated as extracted and the other blocks from their schematics ("extracted core").
+The table gives every row of the sign-off with its worst figure, from the CI run of commit 20f7383 (``.ci/run`` in a
+clean clone with an empty HOME, on 8 cores, exit code 0). Its spec step passed 29 of 30 items; the dummy's DC share
+is listed as open. Each is the worst over the locked corners (tt at 3.3 V and 27 C, ss_cold and ss_hot at 3.0 V,
+ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner or a current. The three drawn cells are simulated as
+extracted and the other blocks from their schematics ("extracted core").
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +285,13 @@ three drawn cells are simulated as extracted and the other blocks from their sch
      - extracted core
    * - Comparator offset, sigma of 20 samples
      - 1.5 mV or less
-     - 0.61 mV over 18 samples, not met
-     - tt (2 samples stop at a strobe edge)
+     - 0.62 mV
+     - tt
      - schematic
    * - Start-up after VDD reaches 90%
      - 5 us or less
-     - 2.91 us where it ran, not met
-     - ss_hot, 12 mA; ff_cold, 12 mA fails one case, ss_cold did not run
+     - 4.09 us
+     - ss_hot, 4 mA (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late)
      - extracted core
    * - Phase margin of the rail, current, drain, diode and tail loops
      - 45 degrees or more
@@ -300,12 +300,12 @@ three drawn cells are simulated as extracted and the other blocks from their sch
      - extracted core
    * - Replica and M_TH drains against the output device's (project's own)
      - within 25 mV
-     - -9.2 and 14.9 mV
-     - M_REP -9.2 to +7.0 mV, M_TH -4.6 to +14.9 mV (ff_cold, 12 mA)
+     - 5.6 and 10.0 mV
+     - M_REP -5.5 to +5.6 mV, M_TH -0.3 to +10.0 mV (ff_cold, 12 mA)
      - extracted core
    * - M_TH's bias against its threshold point (project's own)
      - within 5%
-     - -1.3 to +1.5%
+     - -1.26 to +1.49%
      - ss_hot and ff_cold
      - schematic
    * - Code shift when calibrated on a ramping supply (project's own)
@@ -344,11 +344,6 @@ Not met
 
 These items are open in the sign-off, and every sign-off run prints them as open.
 
-* Two of the comparator bench's 20 samples stop on a time step too small at a strobe edge since the comparator's
-  inputs got their filters, so the offset row has no figure for them (0.61 mV sigma over the other 18).
-* The start-up bench's DVDD-late case at ff_cold, 12 mA stops on a time step too small in the bias PNP and reads
-  1000 us, and in the same run its reference sweep at ss_cold stopped the same way with every supply at zero. The
-  sweep is mended in the bench since (the supplies have DC values for it), the DVDD-late case is open.
 * The dummy carries 3.06% of I_M at ss_hot, 12 mA with the VCSEL side fully on (extracted core), against the project's
   3%, because the on device has 0.39 V of V_DS against 0.53 V of V_DSsat. A lower V_TREF tap (11/52 VDD) gives
   2.90% but moves the 12 mA crossing at ss_hot from 47.8% to 46.6%, so it was not kept.
@@ -356,11 +351,15 @@ These items are open in the sign-off, and every sign-off run prints them as open
   (schematic), inside the specification's limits but below the 47% that the schematic keeps for extraction.
 * At the hot crossings with a 3.0 V supply (``make crossings``, schematic) the off-side share reaches 2.31% at 4 mA
   and 3.71% at 12 mA (ss_bcs_hot), above the 2% and 3% held at the locked corners.
+* The planted fault that leaves out M_TH's diode-amplifier Miller capacitor is no longer caught: M_TH's own
+  gate-drain capacitance keeps that loop at 71.3 to 79.2 degrees without it (fault run of the CI run of 20f7383).
 
 The stretch row on the model's crossing (48 to 52%) is missed too, and is printed without gating anything. At 12 mA
 the model gives 45.8% at ss_cold and 44.0% at ss_hot, where the transistors give 48.7 and 47.7%, because its single tail
 capacitance at 1 GHz cannot describe the tail cascode out of saturation at balance (Eye model). The model's curves
 at 12 mA on the slow corners should not be read as the crossing.
 
-The 30-sample run of the trim bench was not made for this design, so the code error's spread over 30 samples has
-no measured figure (Mismatch).
+Thirty mismatch samples at tt (``make mismatch`` on commit 1f0ada5, extracted core) give code error sigmas of 0.74,
+0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within the 2 LSB row, against the 0.7 LSB that the calibration
+budget aimed at. Their crossings run from 47.8 to 51.1%, 46.5 to 49.6% and 45.8 to 48.9%, inside the 45 to 55% row;
+the 12 mA crossing sits low (mean 47.2%) and the trim code cannot move it (Mismatch).

@@ -425,7 +425,7 @@ Planted fault lost by a larger M_TH
 -----------------------------------
 The planted fault that leaves out the diode amplifier's Miller capacitor failed the diode loop's row while M_TH was
 88u wide (about 35 degrees). With M_TH at 528u its own gate-drain capacitance splits the poles of VOVN and DTH, and
-the patched copy keeps 71 to 79 degrees at the four corners, so the fault run reported that no item went from pass to
+the patched copy keeps 71.3 to 79.2 degrees at the four corners, so the fault run reported that no item went from pass to
 fail. The capacitor stays, and the fault stands as a listed miss. A forgotten nulling resistor in the current loop's
 Miller op-amp takes that loop from about 70 to 42.7 degrees at ss_hot, 12 mA, and is the circuit fault that a
 phase-margin row catches now.

@@ -306,7 +306,7 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
        nets in the netlist, so it holds for the schematic and the extracted cell alike
      - tests/test_trim_truth.py (a 4 mV delvto on every instance moves the truth by -4.000 mV, one instance by its
        share), trim_code_mismatch
-     - The truth tests pass (make test). CI run of c2332c3: code error -1 to +1 LSB over the six samples at 4 and 12 mA
+     - The truth tests pass (make test). CI run of 20f7383: code error -1 to +1 LSB over the six samples at 4 and 12 mA
    * - R24
      - One length draw per matched device, whatever its size, and a budget of 1.6 LSB sigma
      - blocker
@@ -314,13 +314,13 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
        M_REP and its tail copy eight times larger, M_TH six times, PRE2's tail slaves 3 um long, wider rsil
        units, input filters on the comparator (doc/mismatch.rst)
      - ``make sensitivity``, ``make mismatch``, trim_code_mismatch
-     - Sensitivity, tt: 0.60 LSB at 4 mA and 0.53 at 12 mA over the device groups, about 0.64 LSB with the comparator, rsil and bias (doc/mismatch.rst). Supply 14.9 mA at tt, 12 mA. The 30-sample trim run was not made for this design
+     - Sensitivity, tt: 0.60 LSB at 4 mA and 0.53 at 12 mA over the device groups, about 0.64 LSB with the comparator, rsil and bias (doc/mismatch.rst). ``make mismatch`` on commit 1f0ada5, 30 samples: code error sigma 0.74, 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB; the 0.7 LSB aim is missed, most at 6.6 mA, where each segment carries 3.3 mA. Supply 14.9 mA at tt, 12 mA (CI run of 20f7383)
    * - R25
      - +1 LSB on nominal devices at 12 mA at every corner
      - major
      - A step in M_TH's bias from the range lines, +2.5% a range above range 0 (almond_bias)
      - ``make sensitivity`` with groups=0 at 4, 10.5, 10.6 and 12 mA, trim at every corner
-     - Before the step, the analog error on nominal devices rose from -0.15 LSB at 4 mA to +0.66 at 12 mA (tt) and +0.91 (ss_cold). CI run of c2332c3, with the step: code error 0 at tt, 0 or +1 at ss_cold and ss_hot, 0 at ff_cold, at 4 and 12 mA. The step was not yet checked with the sensitivity bench
+     - Before the step, the analog error on nominal devices rose from -0.15 LSB at 4 mA to +0.66 at 12 mA (tt) and +0.91 (ss_cold). CI run of 20f7383, with the step: code error 0 or +1 at every corner at 4 and 12 mA (+1 at ss_cold at both currents and at ss_hot, 4 mA), and 0 at 4, 6.6 and 12 mA on nominal devices in the 30-sample run. The step was not checked with the sensitivity bench. The 12 mA crossing is not centred: 47.5% at tt, and the trim cannot move it (doc/mismatch.rst, "The 12 mA crossing")
    * - R26
      - M_TH's bias had 4% sigma over 20 samples against the 5% row
      - major
@@ -333,7 +333,7 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
      - The pattern runs 16 bits of pre-roll, and the eye reads exactly one cyclic period (3612.8 to 3714.4 ns)
        holding every edge, after checking that the 4 UI before it repeat its last 4 UI
      - tests/test_eye.py (a waveform where only those two edges are slow), the link at every corner
-     - Link at tt on the drawn cells: 50.27% and 48.10% at 4 and 12 mA against 50.05% and 47.93% with the old window; CI run of c2332c3: 47.5 to 50.5% over the corners
+     - Link at tt on the drawn cells: 50.27% and 48.10% at 4 and 12 mA against 50.05% and 47.93% with the old window; CI run of 20f7383: 47.5 to 50.5% over the corners
    * - R28
      - The start-up bench judged settling against its own final state, with 1 us ramps only
      - major
@@ -341,7 +341,7 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
        independent operating point: RAIL - TREP against a bench device's V_GS (30 mV), PRE2's tail against
        its set current (10%), M_TH's current against its threshold point (20%)
      - the startup bench at the four corners, the bias_startup_device fault
-     - CI run of c2332c3: tt, ss_hot and ff_cold at 4 mA settle within 2.92 us; the DVDD-late case at ff_cold, 12 mA stops on a time step too small in the bias PNP and reads 1000 us, and the reference sweep at ss_cold stopped the same way (mended in the bench since). Listed in signoff/pending. The bias_startup_device fault: the new bench reads 1000 us in every case at tt and ss_cold, 12 mA; the old bench failed on it too, because VOVN drifted by 20 uV near 0 V
+     - CI run of 20f7383: all five cases run through at the four corners and both currents, 4.09 us at worst (ss_hot, 4 mA). The first runs stopped on time steps too small in the bias PNP; the cause was a relaxation of the bias start-up below 1.6 V of VDD, mended in almond_bias (Design failures, "Start-up relaxation in the bias below 1.6 V"). The bias_startup_device fault is caught: 1000 us at every corner and both currents
 
 Corners
 -------
@@ -395,17 +395,21 @@ The slowest start-up (ss_hot, 12 mA) is set by the tail servo's output, 4.76 us 
 Mismatch
 --------
 
-Six samples at tt in the CI run of commit c2332c3 give crossings of 48.3 to 50.2% at 4 mA and 46.4 to 47.8% at
-12 mA, and trim code errors of -1 to +1 LSB. The budget of the calibration across mismatch, the sensitivity run and
-the partial 30-sample run are in doc/mismatch.rst.
+Six samples at tt in the CI run of commit 20f7383 give crossings of 48.3 to 50.2% at 4 mA and 46.4 to 47.9% at
+12 mA, and trim code errors of -1 to +1 LSB. Thirty samples (``make mismatch`` on commit 1f0ada5) give code error
+sigmas of 0.74, 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, all within 2 LSB, and crossings of 45.8 to 51.1%. The budget
+of the calibration across mismatch, the sensitivity run and the 30-sample run are in doc/mismatch.rst.
 
 CPU time
 --------
 
-In the CI run of commit c2332c3 a trim run took 121 to 343 s of ngspice CPU time (``simulation_cpu_s``), longest at
+In the CI run of commit 20f7383 a trim run took 127 to 363 s of ngspice CPU time (``simulation_cpu_s``), longest at
 ss_cold, against 198 to 353 s before the sweep became a transient. The split of the drawn core into instances made
-every transient slower: a link run at ss_cold took about 10 minutes where it took about 4, and the whole CI run took
-more than 45 minutes against the 30 that the plan allows.
+every transient slower: in that run a link run at ss_cold took 945 s of analysis time where the CI run of 5c04801
+took 232 s, and a start-up and calibration run at ss_cold 861 to 948 s. That CI run took 73.5 minutes on 8 cores,
+of which the sign-off's spec step took 3412 s and its fault step 856 s, while a 4-core ``make mismatch`` run shared
+the machine for its first hour; its own processes used 321 CPU minutes. The plan aims at 30 minutes, and the run is
+over that.
 
 Changes against the plan
 ------------------------

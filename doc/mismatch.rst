@@ -44,10 +44,10 @@ in threshold, and then in length, and prints the shift of the code error. The ta
 the drawn cells as extracted, in LSB.
 
 The first column was run on the design of commit 0554297 with its output stage already split into three VCSEL-side
-and six tail instances. The other two were run with M_TH as 48 instances, the tail copy as 40 and each segment tail
-as 60. Those were merged back to 24, 20 and 20 to save simulation time (Design failures, "Simulation time of a split
-core"), which raises their length terms by sqrt 2, sqrt 2 and sqrt 3. The last row gives the total with that
-included, worked out from the table and not simulated.
+and six tail instances. The other two were run on the split that commit 3550259 landed, with M_TH as 48 instances,
+the tail copy as 40 and each segment tail as 60. Those were merged back to 24, 20 and 20 to save simulation time
+(Design failures, "Simulation time of a split core"), which raises their length terms by sqrt 2, sqrt 2 and sqrt 3.
+The last row gives the total with that included, worked out from the table and not simulated.
 
 =============================== ===================== ===================== =====================
 Group                           Before, 4 mA          Now, 4 mA             Now, 12 mA
@@ -121,33 +121,46 @@ break the 3% row, so the change was not kept and the 12 mA crossing is not centr
 Thirty samples
 --------------
 
-``make mismatch`` runs the link and trim benches at tt with 30 fixed-seed samples at 4, 6.6 and 12 mA. The run
-was not finished for this design. It was started on commit 3550259, whose core was split more finely than now
-(M_TH 48 instances, the tail copy 40, the segment tails 60, PRE2's pair 41 and the dummy side 11 a side), and was
-stopped when that split proved too slow for CI, with every link run at 4 mA, 29 at 6.6 mA and 18 at 12 mA done and
-no trim run. Those link runs give:
+``make mismatch`` runs the link and trim benches at tt with 30 fixed-seed samples at 4, 6.6 and 12 mA, with the
+drawn cells extracted. The run below was made on commit 1f0ada5, outside CI, on 4 of the 8 cores (about two
+hours). The commit after it changed the bias block's start-up devices only, which leave the operating point of
+every block as it was.
 
 =================================== ============ ============ ============
 Figure                              4 mA         6.6 mA       12 mA
 =================================== ============ ============ ============
-Samples run                         30           29           18
-Crossing, lowest to highest (%)     47.75-50.11  46.45-48.60  46.27-47.56
-Crossing, mean and sigma (%)        49.07, 0.58  47.61, 0.49  46.92, 0.41
+Code error, samples at -2/-1/0/+1/+2 1/4/17/8/0  2/11/10/6/1  1/7/15/7/0
+Code error, sigma (LSB)             0.74         0.97         0.78
+Code error, mean (LSB)              +0.07        -0.23        -0.07
+Code error, worst (LSB)             -2           -2 and +2    -2
+Crossing, lowest to highest (%)     47.83-51.10  46.51-49.61  45.79-48.86
+Crossing, mean and sigma (%)        49.45, 0.89  48.05, 0.79  47.23, 0.77
 Samples outside 45 to 55%           0            0            0
-Samples below 47%                   0            3            9
-Off-side share, highest (%)         1.47         1.83         1.48
+Samples below 47%                   0            4            11
+Off-side share, highest (%)         1.58         2.04         1.71
+Eye height, lowest (%)              92.0         92.3         93.7
 =================================== ============ ============ ============
 
-Before, 30 samples gave a crossing sigma of 1.8 points at 4 mA and 1.6 at 12 mA (44.1% at worst). Most of that
-spread was the chain's input offset and not the trim. The balance point of the output pair, referred to the data
-source, moved by 10 to 16 mV between samples, and the crossing followed it at about 0.2 points per mV, because the
-bench's 0.2 V at the pins with 60 ps edges turns an offset into pulse width. PRE1's pair was one instance a side,
-so its offset carried one length draw of each device. With PRE1's pair at 16 instances a side the spread at 4 mA fell
-to 0.58 points. The crossing now sits low at 12 mA, and not because of mismatch. Splitting devices into instances
-moved the nominal crossing down by 1.1 points at 4 mA and 0.9 at 12 mA (tt, link bench), of which 0.6 came from
-PRE1's pair, 0.4 from the dummy side and 0.2 from PRE2's pair, although the nets and total sizes are the same. We
-did not find why. The dummy side and PRE2's pair are one instance again, and nothing was done yet to centre the
-12 mA crossing.
+Every case is within the trim_code_mismatch row's 2 LSB and the crossing row's 45 to 55%, and the nominal runs give
+a code error of 0 at all three currents. The code error's sigma misses the 0.7 LSB that the budget aimed at, at
+every current: 0.74 at 4 mA against the budget's 0.64 (the sensitivity table's 0.60 with the comparator, rsil and
+bias terms), 0.78 at 12 mA against the table's 0.53 without them, and 0.97 at 6.6 mA, which the budget did not
+cover. At 6.6 mA the driver runs
+in range 1, with each of the two segments at 3.3 mA, the lowest current a segment carries anywhere in the range
+map, so the overdrive and the LSB are smallest there and the same device offsets cost the most codes. The figures
+are whole codes, so they also hold the rounding of the search and of the sweep's best code. The crossing across
+mismatch keeps the 12 mA crossing's low centre (previous section): 11 of 30 samples at 12 mA sit below 47%.
 
-The code error's sigma over 30 samples, which the budget puts at about 0.64 LSB at 4 mA, has no measured figure for
-this design. CI's six samples at 4 and 12 mA are the only trim runs across mismatch (README, Results).
+Before the calibration-accuracy work, 30 samples gave a code error sigma of 2.0 LSB at 4 mA and 1.6 at 12 mA, and a
+crossing sigma of 1.8 points at 4 mA and 1.6 at 12 mA (44.1% at worst). Most of that crossing spread was the
+chain's input offset and not the trim. The balance point of the output pair, referred to the data source, moved by
+10 to 16 mV between samples, and the crossing followed it at about 0.2 points per mV, because the bench's 0.2 V at
+the pins with 60 ps edges turns an offset into pulse width. PRE1's pair was one instance a side, so its offset
+carried one length draw of each device, and it is now 16 instances a side.
+
+An earlier start of this run on commit 3550259, whose core was split more finely (M_TH 48 instances, the tail copy
+40, the segment tails 60, PRE2's pair 41 and the dummy side 11 a side), was stopped when that split proved too slow
+for CI. Its link runs gave a crossing sigma of 0.58 points at 4 mA (30 samples) and 0.41 at 12 mA (18 samples).
+Splitting devices into instances moved the nominal crossing down by 1.1 points at 4 mA and 0.9 at 12 mA (tt, link
+bench), of which 0.6 came from PRE1's pair, 0.4 from the dummy side and 0.2 from PRE2's pair, although the nets and
+total sizes are the same; the cause was not found.

@@ -65,14 +65,14 @@ of IMSET or RANGE needs a new calibration.
 
 ## Results
 
-The figures below come from the CI run of commit c2332c3 (`.ci/run` in a clean clone with an empty HOME, on 8
-cores). Its spec step took 2836 s and ended in ERROR with 27 of 30 items passed: the start-up row (3 of 8 runs gave
-no value, see below), the comparator offset (2 of 20 samples stopped on a time step too small at a strobe edge) and
-the dummy's DC share, which is listed as open. The fault step had not finished when this was written. The commit is
-not signed off, and the whole run is far over the plan's 30 minutes. The three drawn cells (almond_preamp2, almond_replica and
-almond_output_stage) were simulated as extracted, with their fingers dealt to the schematic's instances, and the
-other blocks from their schematics. Each figure is the worst over the locked corners (tt at 3.3 V and 27 C, ss_cold
-and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner.
+The figures below come from the CI run of commit 20f7383 (`.ci/run` in a clean clone with an empty HOME, on 8
+cores). It ended with exit code 0 after 73.5 minutes, while a 4-core `make mismatch` run shared the machine for its
+first hour: the almond sign-off OPEN, with only items listed in signoff/pending failing (spec step 3412 s, 29 of 30
+items passed; fault step 856 s, 3 of 4 faults caught), and the three drawn cells' configurations SIGNOFF PASS. The
+commit is not signed off, and the run is far over the plan's 30 minutes. The three drawn cells (almond_preamp2,
+almond_replica and almond_output_stage) were simulated as extracted, with their fingers dealt to the schematic's
+instances, and the other blocks from their schematics. Each figure is the worst over the locked corners (tt at
+3.3 V and 27 C, ss_cold and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a corner.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -86,24 +86,28 @@ and ss_hot at 3.0 V, ff_cold at 3.6 V) at 4 and 12 mA, unless the row names a co
 | Final code against the 32-code sweep's best | 2 LSB or less | 1 LSB | ss_cold, and ss_hot at 4 mA |
 | The same, six mismatch samples | 2 LSB or less | 1 LSB | -1 to +1 over the 12 cases |
 | Supply current excluding I_M at tt, 12 mA | 18 mA or less | 14.9 mA | |
-| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.61 mV over 18, 2 samples gave no value | tt, not met |
-| Start-up after VDD reaches 90% | 5 us or less | 2.91 us where it ran | ss_hot, 12 mA; not met at ff_cold, 12 mA and not run at ss_cold |
+| Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.62 mV | tt |
+| Start-up after VDD reaches 90% | 5 us or less | 4.09 us | ss_hot, 4 mA |
 | Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 91.6, 69.9, 88.7, 99.8, 80.6 | |
 | Model against transistors on crossing at 8 mA | 2 points or less | 1.70 points | ss_hot |
 | Crossing on the model at 4, 8 and 12 mA (stretch) | 48 to 52% | 44.0 to 48.2% | ss_hot, 12 mA, not met |
 | Estimated rms jitter on the model, from .noise (stretch) | 3 ps or less | 0.15 ps | ss_hot, 4 mA |
 
-The start-up bench now runs five cases at each corner (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late) and
-judges their end against an operating point of its own. In that run its reference sweep at ss_cold stopped on a time
-step too small in the bias PNP with every supply at zero, and at ff_cold, 12 mA the DVDD-late case stopped the same
-way. The first is mended in the bench (the supplies have DC values for the sweep), and a run at ss_cold since got
-through the sweep and the 1 us and 100 us cases, while its 1 ms case had not finished after 10 minutes. The second
-is open and listed in signoff/pending. In the same run the logic bench and the Icarus reset test gave 0 failures and 0 unknowns, and the flow 0
-violations with 69.4 ns of setup slack. The fault runs had not been reported when this was written.
+The start-up bench runs five cases at each corner (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late) and judges
+their end against an operating point of its own; all forty run through, and the planted fault that removes the bias
+start-up device reads 1000 us at every corner. The logic bench and the Icarus reset test gave 0 failures and 0
+unknowns, and the flow 0 violations with 69.4 ns of setup slack. The faults that drop the current loop's nulling
+resistor, the bias start-up device and the strobe's phase are caught; the one that drops M_TH's diode amplifier's
+Miller capacitor is no longer caught, since M_TH's own capacitance keeps that loop at 71 degrees or more without it,
+and it is listed.
 
-The items still open are in signoff/pending: the start-up case above, the comparator's two stopped samples, the dummy's DC share at ss_hot, 12 mA
-(3.06% against the project's 3%), the DIN range edges away from tt, and the off-side share at the hot crossings
-with 3.0 V. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
+Thirty mismatch samples at tt (`make mismatch` on commit 1f0ada5, outside CI) give code error sigmas of 0.74, 0.97
+and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB, and crossings of 47.8 to 51.1%, 46.5 to 49.6% and 45.8 to
+48.9%. The 12 mA crossing sits low (mean 47.2%) and the trim cannot move it (doc/mismatch.rst).
+
+The items still open are in signoff/pending: the dummy's DC share at ss_hot, 12 mA (3.06% against the project's 3%),
+the DIN range edges away from tt, the off-side share at the hot crossings with 3.0 V, and the lost diode-capacitor
+fault. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
 doc/design_review.rst and doc/crossings.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
