@@ -318,8 +318,8 @@ xmbs VNTH VNTH VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 * MS2 is a weak pull-up. MS1 draws current from GA until NC rises and MS3 pulls START low.
 * Below about 1.6 V of VDD the core cannot reach its operating point. With MS3 at 1u/2u and MS1 at
 * 1u/1u, START then ran a relaxation of about 1 us period, some 200 cycles on a 1 ms supply ramp,
-* and the start-up bench stopped on a time step too small in Q1. MS3 at 4u/1u holds START firmly
-* low once NC is up, MS1 at 1u/4u kicks GA more gently, and 0.5 pF slows START's rise: 5 cycles at
+* which held the start-up bench to 30 to 40 ns steps there. MS3 at 4u/1u holds START firmly low
+* once NC is up, MS1 at 1u/4u kicks GA more gently, and 0.5 pF slows START's rise: 5 cycles at
 * ff_cold and 1 at ss_cold on the same ramp, and START ends near 10 mV.
 xms2 START VSS VDD VDD sg13_hv_pmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms3 START NC VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

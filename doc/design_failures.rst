@@ -99,8 +99,8 @@ One of 20 mismatch samples stopped with a too small timestep at node CMP_CLK, a 
 The comparator now carries a 20 fF wire load on CMP_CLK, and its bench drives the strobe with 2 ns edges through 1k.
 Once the comparator's inputs got their 2k and 0.94 pF filters, two of the 20 samples at tt stopped so again at the
 fine pass's last strobe edge (15.05 us, CI run of c2332c3), and with the fine pass ending at 15.0 us a third sample
-stopped at 10.85 us. The bench's maximum step is now 5 ns in place of 20 ns, and all 20 samples run through with the
-same offset sigma, 0.62 mV (signoff sim, tt, 20 samples; 14% more run time).
+stopped at 10.85 us. The bench's maximum step is now 5 ns in place of 20 ns, and all 20 samples run through with an
+offset sigma of 0.62 mV (signoff sim, tt, 20 samples; 14% more run time).
 
 Dummy cascode gate left without its decoupling
 ----------------------------------------------
@@ -398,23 +398,23 @@ that case. At ss_cold the cause in the old bias was not found, and PWL sources f
 the reworked bias below, the ramp runs at every locked corner and both currents (start-up bench, schematic).
 
 Start-up relaxation in the bias below 1.6 V
-------------------------------------------
+-------------------------------------------
 In the CI run of c2332c3 the start-up bench's DVDD-late case at ff_cold, 12 mA stopped on a time step too small in
-the bias PNP Q1 at 6.44 us, as DVDD and the range lines rose, and the 1 ms ramp took minutes at each cold corner. Run
-alone, the 1 ms ramp at ff_cold, 12 mA took 313 s, with steps of 30 to 40 ns while VDD passed 0.8 to 1.5 V. A
+the bias PNP Q1 at 6.44 us, as DVDD and the range lines rose, and the 1 ms ramp took minutes at each cold corner.
+Run alone, the 1 ms ramp at ff_cold, 12 mA took 313 s, with steps of 30 to 40 ns while VDD passed 0.8 to 1.5 V. A
 transient of almond_bias alone on the same ramp showed why: below about 1.6 V the core cannot reach its operating
-point, and the start-up ran a relaxation of about 1 us period, START swinging between 0.04 and 0.92 V some 200 times.
-MS1 kicked GA, NC rose by 20 mV, MS3 pulled START down, the core fell back and MS2 lifted START again. The weaker MS3
-(1u/2u) and stronger MS1 (1u/1u) of the bias rework had made that loop marginal. With MS3 back at 4u/1u, MS1 at
-1u/4u and 0.5 pF on START, the same ramp shows 5 cycles at ff_cold and 1 at ss_cold, START ends near 10 mV in place of
-0.07 to 0.15 V, and VPTH's final value is unchanged. The start-up takes longer, 4.09 us at worst (ss_hot, 4 mA)
-against 2.91 us, within the 5 us row. Bench changes alone (more Newton iterations, a larger gmin, a looser reltol)
-had moved the stop to another corner or added stops. With the start-up mended one stop was left, at ff_cold, 12 mA
-at 387 us of the 1 ms ramp (1.39 V of VDD, where the comparator's clock level shifter flips), and that ramp now takes
-100 ns steps in place of 200 ns. All five cases then run through at the four corners and both currents (signoff sim,
-schematic). A 1 Tohm shunt on every node stays in the start-up bench, since it made each time point converge in fewer
-iterations: with it the 1 ms ramp at ff_cold, 12 mA took 123 s in place of 313 s over the same points, before the
-start-up was mended.
+point, and the start-up ran a relaxation of about 1 us period, START swinging between 0.04 and 0.92 V some 200
+times. MS1 kicked GA, NC rose by 20 mV, MS3 pulled START down, the core fell back and MS2 lifted START again. The
+weaker MS3 (1u/2u) and stronger MS1 (1u/1u) of the bias rework had made that loop marginal. With MS3 back at 4u/1u,
+MS1 at 1u/4u and 0.5 pF on START, the same ramp shows 5 cycles at ff_cold and 1 at ss_cold, START ends near 10 mV
+in place of 0.07 to 0.15 V, and VPTH's final value is unchanged. The start-up takes longer, 4.09 us at worst
+(ss_hot, 4 mA) against 2.91 us, within the 5 us row. Bench changes alone (more Newton iterations, a larger gmin, a
+looser reltol) had moved the stop to another corner or added stops. With the start-up mended one stop was left, at
+ff_cold, 12 mA at 387 us of the 1 ms ramp (1.39 V of VDD, where the comparator's clock level shifter flips), and
+that ramp now takes 100 ns steps in place of 200 ns. All five cases then run through at the four corners and both
+currents (signoff sim, drawn cells extracted, and the CI run of 20f7383). A 1 Tohm shunt on every node stays in the
+start-up bench, since it made each time point converge in fewer iterations: with it the 1 ms ramp at ff_cold, 12 mA
+took 123 s in place of 313 s over the same points, before the start-up was mended.
 
 Two artifacts of the bench's sources remain. While the driver is still off on the slow ramps, the ideal IMSET
 source drives its pin up to 20 V and IBIAS rises above VDD, where a bench mirror would give out near VDD. A 0.2 V
@@ -425,10 +425,10 @@ Planted fault lost by a larger M_TH
 -----------------------------------
 The planted fault that leaves out the diode amplifier's Miller capacitor failed the diode loop's row while M_TH was
 88u wide (about 35 degrees). With M_TH at 528u its own gate-drain capacitance splits the poles of VOVN and DTH, and
-the patched copy keeps 71.3 to 79.2 degrees at the four corners, so the fault run reported that no item went from pass to
-fail. The capacitor stays, and the fault stands as a listed miss. A forgotten nulling resistor in the current loop's
-Miller op-amp takes that loop from about 70 to 42.7 degrees at ss_hot, 12 mA, and is the circuit fault that a
-phase-margin row catches now.
+the patched copy keeps 71.3 to 79.2 degrees at the four corners, so the fault run reported that no item went from
+pass to fail. The capacitor stays, and the fault stands as a listed miss. A forgotten nulling resistor in the
+current loop's Miller op-amp takes that loop from 69.9 to 42.7 degrees at ss_hot, 12 mA (CI run of 20f7383), and is
+the circuit fault that a phase-margin row catches now.
 
 Bias start-up slowed by larger mirrors
 --------------------------------------

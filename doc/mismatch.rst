@@ -145,11 +145,11 @@ Every case is within the trim_code_mismatch row's 2 LSB and the crossing row's 4
 a code error of 0 at all three currents. The code error's sigma misses the 0.7 LSB that the budget aimed at, at
 every current: 0.74 at 4 mA against the budget's 0.64 (the sensitivity table's 0.60 with the comparator, rsil and
 bias terms), 0.78 at 12 mA against the table's 0.53 without them, and 0.97 at 6.6 mA, which the budget did not
-cover. At 6.6 mA the driver runs
-in range 1, with each of the two segments at 3.3 mA, the lowest current a segment carries anywhere in the range
-map, so the overdrive and the LSB are smallest there and the same device offsets cost the most codes. The figures
-are whole codes, so they also hold the rounding of the search and of the sweep's best code. The crossing across
-mismatch keeps the 12 mA crossing's low centre (previous section): 11 of 30 samples at 12 mA sit below 47%.
+cover. At 6.6 mA the driver runs in range 1, with each of the two segments at 3.3 mA, the lowest current a segment
+carries anywhere in the range map, so the overdrive and the LSB are smallest there (307 mV and 4.17 mV against 340
+mV and 4.61 mV at 4 mA) and the same device offsets cost the most codes. The figures are whole codes, so they also
+hold the rounding of the search and of the sweep's best code. The crossing across mismatch keeps the 12 mA
+crossing's low centre (previous section): 11 of 30 samples at 12 mA sit below 47%.
 
 Before the calibration-accuracy work, 30 samples gave a code error sigma of 2.0 LSB at 4 mA and 1.6 at 12 mA, and a
 crossing sigma of 1.8 points at 4 mA and 1.6 at 12 mA (44.1% at worst). Most of that crossing spread was the
