@@ -88,6 +88,25 @@ def best_code(swings, target):
     return min(range(CODES), key=lambda code: (abs(swings[code] - target), code))
 
 
+def code_point(values, target):
+    """The unrounded code at which a per-code figure that rises with the code reaches the target.
+
+    Linear between the two codes around the target, so that a whole code error can be split into the analog
+    error and the rounding. The figure must cross the target once; a target beyond either end is a failure,
+    not an extrapolation.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or not math.isfinite(target):
+        raise TrimError(f"code point: need {CODES} finite figures and a finite target")
+    above = values >= target
+    steps = np.flatnonzero(above[1:] != above[:-1])
+    if len(steps) != 1 or above[0]:
+        raise TrimError(f"code point: the figure ({values[0]:.6g} to {values[-1]:.6g}) does not rise through "
+                        f"the target {target:.6g} once")
+    low = steps[0]
+    return float(low + (target - values[low]) / (values[low + 1] - values[low]))
+
+
 def code_error(final, best):
     """Signed code error in LSB: positive when the search ended above the sweep's best code."""
     if final not in range(CODES) or best not in range(CODES):

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from almond.trim import (  # noqa: E402
     BALANCE_READ, CODES, OUTPUT_NETS, REPLICA_NETS, TrimError, balance_point, best_code, bit_of, code_error,
-    code_swings, devices_on, held_values, hold_ends, overdrive, pwl_corners, read_table, read_values,
+    code_point, code_swings, devices_on, held_values, hold_ends, overdrive, pwl_corners, read_table, read_values,
     subcircuit_devices, sweep_states,
 )
 
@@ -299,6 +299,12 @@ def measure(folder, dut, netlist):
         raise TrimError("calibration had not finished when the run ended")
     error = code_error(int(calibrated["code"]), best)
 
+    # The same error before rounding: where the swing replica's figure meets sqrt2 times the replica's overdrive,
+    # which the comparator judges, less where the real swing meets sqrt2 times the device's own. It leaves out
+    # the comparator's offset, which the calibration above includes.
+    best_point = code_point(swings, target)
+    search_point = code_point(replicas, math.sqrt(2) * point["replica"])
+
     # M_REP's current density against the VCSEL-side device's at balance
     replica_density = point["rep"] / replica_width
     output_density = point["tail"] / (2 * point["segments"]) / output_width
@@ -332,6 +338,9 @@ def measure(folder, dut, netlist):
         ("final_code", f"{int(calibrated['code'])}"),
         ("code_error_signed_lsb", f"{error}"),
         ("code_error_lsb", f"{abs(error)}"),
+        ("best_point", f"{best_point:.4f}"),
+        ("search_point", f"{search_point:.4f}"),
+        ("analog_error_lsb", f"{search_point - best_point:.4f}"),
         ("swing_code15_ratio", f"{swings[15] / target:.4f}"),
     ]
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

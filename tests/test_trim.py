@@ -4,7 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from almond.trim import TrimError, balance_point, best_code, code_error, code_swings, read_table, read_values
+from almond.trim import (
+    TrimError, balance_point, best_code, code_error, code_point, code_swings, read_table, read_values,
+)
 
 DRIVE = np.linspace(-0.3, 0.3, 121)
 CENTRE = 0.0123
@@ -160,3 +162,29 @@ def test_read_table_garbled_fails(tmp_path, text):
 def test_read_table_missing_file_fails(tmp_path):
     with pytest.raises(TrimError):
         read_table(tmp_path / "absent.txt", ("drive",))
+
+
+# the unrounded code point behind the whole code error
+LINEAR = 0.4 + 0.005 * np.arange(32)
+
+
+@pytest.mark.parametrize("code", [0.5, 7.25, 16.5, 31.0])
+def test_code_point_known(code):
+    assert code_point(LINEAR, 0.4 + 0.005 * code) == pytest.approx(code, abs=1e-9)
+
+
+def test_code_point_ignores_a_bend_away_from_the_target():
+    bent = LINEAR.copy()
+    bent[28:] = bent[27]
+    assert code_point(bent, 0.4 + 0.005 * 16.2) == pytest.approx(16.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("target", [0.39, 0.6])
+def test_code_point_beyond_the_ends_fails(target):
+    with pytest.raises(TrimError, match="once"):
+        code_point(LINEAR, target)
+
+
+def test_code_point_on_a_falling_figure_fails():
+    with pytest.raises(TrimError, match="once"):
+        code_point(LINEAR[::-1], 0.45)
