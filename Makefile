@@ -56,6 +56,7 @@ device:
 JOBS ?= 8
 mismatch: all
 	signoff sim signoff/almond.toml link trim --corner tt --samples 30 --at imod=0.004,0.0066,0.012 -j $(JOBS) --out $(BUILD)/mismatch
+	python3 -m almond.mismatch_summary $(BUILD)/mismatch
 
 # the trim code's shift for a one-sigma draw of each matched device group, tt, 4 and 12 mA, outside CI
 sensitivity: all

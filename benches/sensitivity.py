@@ -24,6 +24,10 @@ LENGTH_SIGMA = 3e-9
 GROUPS = [
     ("VCSEL-side device, segment 0", "xout", "almond_output_stage", r"xmp[a-z]"),
     ("VCSEL-side device, segment 1", "xout", "almond_output_stage", r"xmp1[a-z]"),
+    # With both segments on, the balance of the summed currents holds segment 0 off its own balance by
+    # segment 1's pair offset, so the dummy sides count there.
+    ("Dummy side, segment 0", "xout", "almond_output_stage", r"xmn[a-z]"),
+    ("Dummy side, segment 1", "xout", "almond_output_stage", r"xmn1[a-z]"),
     ("Segment 0 tail", "xout", "almond_output_stage", r"xmt_\d+"),
     ("Segment 1 tail", "xout", "almond_output_stage", r"xmt1_\d+"),
     ("M_REP", "xrep", "almond_replica", r"xmrep\d*"),

@@ -19,7 +19,20 @@ xmpi OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps
 xmpj OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmpk OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmpl OUT_P G_P TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
-xmn DUM G_N TAIL VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+* The dummy side is 11 single-finger instances too. With both segments on, the summed currents' balance holds
+* segment 0 off its own balance by segment 1's pair offset, and one instance's length draw moved the code
+* by 0.29 LSB at 6.6 mA. Each instance carries an eleventh of the array's junctions.
+xmna DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnb DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnc DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnd DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmne DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnf DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmng DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnh DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmni DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnj DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmnk DUM G_N TAIL VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
 xmtc TAIL VTB TB VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
 xmt_1 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
 xmt_2 TB IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
@@ -56,7 +69,17 @@ xmp1i OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p 
 xmp1j OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmp1k OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
 xmp1l OUT_P G_P TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.257p ad=1.995p ps=12.68u pd=10.88u
-xmn1 DUM G_N TAIL1 VSS sg13_hv_nmos w=115.5u l=0.45u ng=11 as=23.52p ad=23.52p ps=130.48u pd=130.48u
+xmn1a DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1b DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1c DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1d DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1e DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1f DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1g DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1h DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1i DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1j DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
+xmn1k DUM G_N TAIL1 VSS sg13_hv_nmos w=10.5u l=0.45u ng=1 as=2.138p ad=2.138p ps=11.86u pd=11.86u
 xmtc1 TAIL1 VTB1 TB1 VSS sg13_hv_nmos w=400u l=0.45u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
 xmt1_1 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
 xmt1_2 TB1 IMSET VSS VSS sg13_hv_nmos w=90u l=0.5u ng=15 as=17.19p ad=17.1p ps=96.33u pd=95.7u
