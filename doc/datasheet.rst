@@ -362,4 +362,6 @@ at 12 mA on the slow corners should not be read as the crossing.
 Thirty mismatch samples at tt (``make mismatch`` on commit 1f0ada5, extracted core) give code error sigmas of 0.74,
 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within the 2 LSB row, against the 0.7 LSB that the calibration
 budget aimed at. Their crossings run from 47.8 to 51.1%, 46.5 to 49.6% and 45.8 to 48.9%, inside the 45 to 55% row;
-the 12 mA crossing sits low (mean 47.2%) and the trim code cannot move it (Mismatch).
+the 12 mA crossing sits low (mean 47.2%) and the trim code cannot move it (Mismatch). With the dummy sides split
+into single-finger instances, 30 other draws of the trim bench (commit b0272d0, extracted core) give 0.86, 0.89
+and 0.76 LSB, every case within 2 LSB; the link was not run again on that commit.

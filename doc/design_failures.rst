@@ -446,3 +446,22 @@ side and the dummy side 11), the drawn core had about ten times the MOS instance
 at ss_cold, 4 mA did not finish within its 20 minutes, while the trim bench's calibration took 9 minutes there. The
 splits that the sensitivity run showed to matter least were merged again (M_TH 24, the tail copy 20, the segment
 tails 20 each, PRE2's pair and the dummy side one instance each), at the cost of about 0.03 LSB of the budget at 4 mA.
+
+One length draw on each dummy side
+----------------------------------
+When the split core was merged back for simulation time (above), the dummy sides became one instance of 11 fingers
+each, on a sensitivity run at 4 mA, where only segment 0 is on and a dummy side cannot move the code: at its own
+balance a device's overdrive follows its own current and beta, whatever its partner's threshold. With both segments
+on, the trim bench's balance is that of the summed currents, and a pair offset in either segment holds segment 0
+off its own balance. The 30-sample run on commit 93ab645 showed it: the code error before rounding had a sigma of
+0.91 LSB at 6.6 mA against the sensitivity run's 0.64 for the groups it moved then, and a sensitivity run with the
+dummy sides added gave 0.29 and 0.30 LSB for their length draws at 6.6 mA (on a working copy with segment 1's dummy
+side narrowed to 108u, Mismatch, "The 12 mA crossing"). Each dummy side is now 11 single-finger
+instances, which the extracted netlist keeps apart, and moves the code by 0.09 LSB (Mismatch, "Sensitivity").
+
+The split cost crossing. PSP gives a single-finger instance more source capacitance than one 11-finger instance
+with the same junction areas and perimeters, 63.2 fF against 50.5 fF for a dummy side at 0.5 V
+(``signoff sim benches/sensitivity.toml finger_capacitance``), and the extra capacitance at TAIL took the nominal
+crossing at tt from 49.71 to 49.34% at 4 mA and from 47.51 to 47.26% at 12 mA (link bench, drawn cells
+extracted, commits 93ab645 and b0272d0). The VCSEL side has been single-finger instances since the split, so both
+sides of each pair are now modelled alike.

@@ -314,13 +314,13 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
        M_REP and its tail copy eight times larger, M_TH six times, PRE2's tail slaves 3 um long, wider rsil
        units, input filters on the comparator (doc/mismatch.rst)
      - ``make sensitivity``, ``make mismatch``, trim_code_mismatch
-     - Sensitivity, tt: 0.60 LSB at 4 mA and 0.53 at 12 mA over the device groups, about 0.64 LSB with the comparator, rsil and bias (doc/mismatch.rst). ``make mismatch`` on commit 1f0ada5, 30 samples: code error sigma 0.74, 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB; the 0.7 LSB aim is missed, most at 6.6 mA, where each segment carries 3.3 mA. Supply 14.9 mA at tt, 12 mA (CI run of 20f7383)
+     - Sensitivity, tt, commit b0272d0 (dummy sides split): 0.60, 0.66 and 0.55 LSB at 4, 6.6 and 12 mA over the device groups, about 0.64, 0.70 and 0.58 LSB with the comparator, rsil and bias (Mismatch). ``make mismatch`` on commit 1f0ada5, 30 samples: code error sigma 0.74, 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB; the trim alone on b0272d0, 30 other draws: 0.86, 0.89 and 0.76 LSB whole, 0.70, 0.80 and 0.65 LSB before rounding. The 0.7 LSB aim is missed: with two roundings it needs 0.57 LSB before rounding, with the comparator. Supply 14.9 mA at tt, 12 mA (CI run of 20f7383)
    * - R25
      - +1 LSB on nominal devices at 12 mA at every corner
      - major
      - A step in M_TH's bias from the range lines, +2.5% a range above range 0 (almond_bias)
      - ``make sensitivity`` with groups=0 at 4, 10.5, 10.6 and 12 mA, trim at every corner
-     - Before the step, the analog error on nominal devices rose from -0.15 LSB at 4 mA to +0.66 at 12 mA (tt) and +0.91 (ss_cold). CI run of 20f7383, with the step: code error 0 or +1 at every corner at 4 and 12 mA (+1 at ss_cold at both currents and at ss_hot, 4 mA), and 0 at 4, 6.6 and 12 mA on nominal devices in the 30-sample run. The step was not checked with the sensitivity bench. The 12 mA crossing is not centred: 47.5% at tt, and the trim cannot move it (doc/mismatch.rst, "The 12 mA crossing")
+     - Before the step, the analog error on nominal devices rose from -0.15 LSB at 4 mA to +0.66 at 12 mA (tt) and +0.91 (ss_cold). CI run of 20f7383, with the step: code error 0 or +1 at every corner at 4 and 12 mA (+1 at ss_cold at both currents and at ss_hot, 4 mA), and 0 at 4, 6.6 and 12 mA on nominal devices in the 30-sample run. With the step the sensitivity bench gives an analog error of -0.00, -0.10 and -0.03 LSB on nominal devices at tt, 4, 6.6 and 12 mA (commit b0272d0, drawn cells extracted). The 12 mA crossing is not centred: 47.5% at tt in the CI run of 20f7383 and 47.26% with the dummy sides split (commit b0272d0), and neither the trim nor a narrower dummy side in segment 1 centres it within the off-side rows and the calibration (Mismatch, "The 12 mA crossing")
    * - R26
      - M_TH's bias had 4% sigma over 20 samples against the 5% row
      - major

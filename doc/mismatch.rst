@@ -27,6 +27,7 @@ Replica tail copy                    150u/0.5u, one instance      20 instances o
 M_TH                                 88u, one instance            24 instances of 22u, six source and sink units
 Output segment tail                  1800u/0.5u, one instance     20 instances of 90u/0.5u
 VCSEL-side device                    one instance                 12 single-finger instances
+Dummy-side device                    one instance                 11 single-finger instances
 PRE2 tail slave, swing replica tail  410u/1u and 50u/1u           8 of 51.25u/3u and 5 of 10u/3u
 PRE1 pair                            one instance a side          16 instances a side
 R_L and the swing replica's ladder   rsil 2u x 7u                 rsil 4u x 15.22u, same resistance
@@ -41,37 +42,44 @@ overdrive and the device's own V_GS - V_TH there, and the swing and the swing re
 From those it works out the code the search would settle on and the sweep's best code, both unrounded. It then
 moves one group at a time by the one-sigma draw of the group's mean (each instance by its own sigma over sqrt(n))
 in threshold, and then in length, and prints the shift of the code error. The table comes from its run at tt on
-the drawn cells as extracted, in LSB.
+commit b0272d0, drawn cells extracted, in LSB (``signoff sim benches/sensitivity.toml sensitivity --corner tt
+--samples 0 --at imod=0.004,0.0066,0.012``). The first column was run on the design of commit 0554297, with its
+output stage already split into three VCSEL-side and six tail instances.
 
-The first column was run on the design of commit 0554297 with its output stage already split into three VCSEL-side
-and six tail instances. The other two were run on the split that commit 3550259 landed, with M_TH as 48 instances,
-the tail copy as 40 and each segment tail as 60. Those were merged back to 24, 20 and 20 to save simulation time
-(Design failures, "Simulation time of a split core"), which raises their length terms by sqrt 2, sqrt 2 and sqrt 3.
-The last row gives the total with that included, worked out from the table and not simulated.
+=============================== ============== ============== ============== ==============
+Group                           Before, 4 mA   4 mA           6.6 mA         12 mA
+=============================== ============== ============== ============== ==============
+M_REP                           0.71, 1.17     0.25, 0.29     0.28, 0.30     0.21, 0.26
+Replica tail copy               0.52, 0.66     0.18, 0.15     0.20, 0.15     0.16, 0.15
+M_TH                            0.35, 0.80     0.14, 0.16     0.16, 0.17     0.12, 0.13
+Segment 0 tail                  0.15, 0.28     0.15, 0.15     0.16, 0.16     0.13, 0.15
+Swing replica tail              0.54, 0.31     0.18, 0.05     0.19, 0.05     0.17, 0.05
+VCSEL-side device, segment 0    0.00, 0.30     0.00, 0.15     0.08, 0.07     0.06, 0.08
+VCSEL-side device, segment 1    idle           idle           0.08, 0.09     0.06, 0.07
+Dummy side, segment 0           not run        0.00, 0.00     0.08, 0.09     0.06, 0.07
+Dummy side, segment 1           idle           idle           0.08, 0.09     0.06, 0.08
+PRE2 tail slave                 0.19, 0.31     0.07, 0.04     0.07, 0.04     0.06, 0.04
+M_TH source and sink units      0.06, 0.03     0.02, 0.01     0.02, 0.01     0.02, 0.01
+Segment 1 tail                  idle           idle           0.00, 0.00     0.00, 0.00
+Total of the groups (rms)       2.0            0.60           0.66           0.55
+=============================== ============== ============== ============== ==============
 
-=============================== ===================== ===================== =====================
-Group                           Before, 4 mA          Now, 4 mA             Now, 12 mA
-=============================== ===================== ===================== =====================
-M_REP                           0.71, 1.17            0.25, 0.30            0.21, 0.25
-Replica tail copy               0.52, 0.66            0.18, 0.10            0.16, 0.10
-M_TH                            0.35, 0.80            0.14, 0.11            0.12, 0.09
-Segment 0 tail                  0.15, 0.28            0.15, 0.09            0.13, 0.08
-Swing replica tail              0.54, 0.31            0.18, 0.05            0.17, 0.05
-VCSEL-side device, segment 0    0.00, 0.30            0.00, 0.14            0.06, 0.08
-VCSEL-side device, segment 1    idle                  idle                  0.06, 0.07
-PRE2 tail slave                 0.19, 0.31            0.06, 0.04            0.06, 0.04
-M_TH source and sink units      0.06, 0.03            0.02, 0.01            0.02, 0.01
-Total of the groups (rms)       2.0                   0.57                  0.49
-Total, merged back (rms)                              0.60                  0.53
-=============================== ===================== ===================== =====================
+Each cell gives the threshold draw first and the length draw second; the swing replica's own device adds 0.01 or
+less. The rms total leaves out the comparator (0.62 mV sigma, 0.19 LSB at 4 mA, 0.21 at 6.6 mA and 0.16 at 12 mA,
+since 1 mV at its inputs is sqrt2 mV of swing), the rsil units (0.07%, from the swing_replica row over 100 samples)
+and M_TH's bias chain (0.10 to 0.14 LSB, see below), which the run does not move. With those the sum is about 0.64,
+0.70 and 0.58 LSB.
 
-Each cell gives the threshold draw first and the length draw second. The rms total leaves out the comparator (0.56
-mV sigma, about 0.17 LSB), the rsil units (0.07%, from the swing_replica row over 100 samples) and M_TH's bias chain
-(see below), which the run does not move. With those the sum is about 0.64 LSB at 4 mA.
+The dummy sides matter only with both segments on. The trim bench's truth is segment 0's device at the balance of
+the summed currents, so a pair offset in segment 1 holds segment 0 off its own balance, and so does segment 0's
+own dummy. Each dummy side was one instance of 11 fingers until commit b0272d0. In a run of this bench at 6.6 mA
+on a working copy of commit 93ab645 with segment 1's dummy side narrowed to 108u ("The 12 mA crossing" below), the
+one length draw of segment 0's dummy side moved the code by 0.29 LSB and that of segment 1's by 0.30 (Design
+failures, "One length draw on each dummy side"). As 11 single-finger instances each they move it by 0.09.
 
 M_REP is still the largest term. Its length term only falls with more instances, and each instance is one finger at
 the output device's current density, so more of it costs supply current: 16 instances take 4 mA at I_M = 12 mA,
-and the supply current is 14.8 mA there (tt, link bench, extracted).
+and the supply current is 14.9 mA there (tt, link bench, extracted, CI run of 20f7383).
 
 M_TH's bias
 -----------
@@ -116,40 +124,114 @@ below), and the trim code cannot move it. With the code held (``link_code``, tt,
 115 ps for the rise. Narrowing the dummy side from 115.5u to 105u (ten fingers, schematic, codes 16 and 17) raised the
 crossing by 1.6 points at 4 mA (49.7 to 51.3%) and by 1.2 at 12 mA (47.7 to 48.9%), but raised the off-side share by
 0.75 and 0.87 points (1.29 to 2.05% and 1.37 to 2.25%). At ss_hot, 12 mA, where the share is 2.90% now, that would
-break the 3% row, so the change was not kept and the 12 mA crossing is not centred.
+break the 3% row, so the change was not kept.
+
+Narrowing only segment 1's dummy side, which only the ranges from 6.5 mA up use, was tried next, on working copies
+of commit 93ab645 (``signoff sim``, link and full_switch at 12 mA). At ss_hot, where both off-side shares sit near
+3%, a narrower dummy side leaks less with the VCSEL side on and lets the VCSEL side leak more with it off:
+
+=============================== ========= ========= ========= ========= =========
+Segment 1's dummy side          115.5u    108.5u    107.5u    105u      94.5u
+=============================== ========= ========= ========= ========= =========
+Crossing, ss_hot (%)            47.94     48.37     48.43     48.57     49.22
+Dummy's share, link (%)         2.90      2.83      2.82      2.80      2.70
+VCSEL side's off share (%)      2.49      2.84      2.90      3.05      3.85
+dummy_share_dc (%)              3.06      2.98      2.97      2.95      2.83
+=============================== ========= ========= ========= ========= =========
+
+(output stage from its schematic; 108.5u and 107.5u as ten fingers, 105u and 94.5u as ten and nine of 10.5u).
+Drawn at 108u (ten fingers of 10.8u) and extracted, the crossing at tt, 12 mA rose from 47.51 to 47.97%,
+dummy_share_dc at ss_hot was 2.98% and met, the link's off-side share there 2.87%, and the six samples of
+crossing_mismatch (tt, 12 mA) gave 46.74 to 48.19%, still below 47%. The change was not kept, because it moved the
+calibration: with both segments on, segment 1's built-in pair offset holds segment 0 off its own balance, and the
+sensitivity run's nominal code error at 6.6 mA went from -0.10 to +0.85 LSB. The trim bench's truth is segment 0's device at the balance of the summed
+currents, and the replica copies a symmetric segment, so the two part by that offset.
+
+Splitting the dummy sides into single-finger instances (Sensitivity, above) lowered the nominal crossing at tt from
+49.71 to 49.34% at 4 mA and from 47.51 to 47.26% at 12 mA (link bench, drawn cells extracted, commits 93ab645 and
+b0272d0), through the kit model's larger source capacitance for single-finger instances (Design failures, "One
+length draw on each dummy side"). The 12 mA crossing is not centred.
 
 Thirty samples
 --------------
 
 ``make mismatch`` runs the link and trim benches at tt with 30 fixed-seed samples at 4, 6.6 and 12 mA, with the
-drawn cells extracted. The run below was made on commit 1f0ada5, outside CI, on 4 of the 8 cores (about two
-hours). The commit after it changed the bias block's start-up devices only, which leave the operating point of
-every block as it was.
+drawn cells extracted, and prints the summary of ``almond/mismatch_summary.py``. Three runs were made outside CI:
 
-=================================== ============ ============ ============
-Figure                              4 mA         6.6 mA       12 mA
-=================================== ============ ============ ============
-Code error, samples at -2/-1/0/+1/+2 1/4/17/8/0  2/11/10/6/1  1/7/15/7/0
-Code error, sigma (LSB)             0.74         0.97         0.78
-Code error, mean (LSB)              +0.07        -0.23        -0.07
-Code error, worst (LSB)             -2           -2 and +2    -2
-Crossing, lowest to highest (%)     47.83-51.10  46.51-49.61  45.79-48.86
-Crossing, mean and sigma (%)        49.45, 0.89  48.05, 0.79  47.23, 0.77
-Samples outside 45 to 55%           0            0            0
-Samples below 47%                   0            4            11
-Off-side share, highest (%)         1.58         2.04         1.71
-Eye height, lowest (%)              92.0         92.3         93.7
-=================================== ============ ============ ============
+* the link and trim on commit 1f0ada5, on 4 of the 8 cores (about two hours);
+* the trim alone on commit 93ab645, whose trim bench also prints the code points before rounding. Its circuit is
+  that of 1f0ada5 but for the bias block's start-up devices, and its whole code errors came out with the same
+  counts at each code;
+* the trim alone on commit b0272d0, with the dummy sides split (``signoff sim signoff/almond.toml trim --corner tt
+  --samples 30 --at imod=0.004,0.0066,0.012``, 5 cores, 46 minutes). The link was not run again.
 
-Every case is within the trim_code_mismatch row's 2 LSB and the crossing row's 45 to 55%, and the nominal runs give
-a code error of 0 at all three currents. The code error's sigma misses the 0.7 LSB that the budget aimed at, at
-every current: 0.74 at 4 mA against the budget's 0.64 (the sensitivity table's 0.60 with the comparator, rsil and
-bias terms), 0.78 at 12 mA against the table's 0.53 without them, and 0.97 at 6.6 mA, which the budget did not
-cover. At 6.6 mA the driver runs in range 1, with each of the two segments at 3.3 mA, the lowest current a segment
-carries anywhere in the range map, so the overdrive and the LSB are smallest there (307 mV and 4.17 mV against 340
-mV and 4.61 mV at 4 mA) and the same device offsets cost the most codes. The figures are whole codes, so they also
-hold the rounding of the search and of the sweep's best code. The crossing across mismatch keeps the 12 mA
-crossing's low centre (previous section): 11 of 30 samples at 12 mA sit below 47%.
+The code error is the search's whole code less the sweep's best whole code. The analog error is the same before
+rounding: the code at which the swing replica's figure meets sqrt2 times the replica's overdrive less the code at
+which the real swing meets sqrt2 times the device's own, both by linear interpolation between codes. It leaves out
+the comparator, so the rest (last row) is the comparator's offset and the rounding of both ends. Sigmas are sample
+standard deviations over the 30 samples.
+
+=========================================== ============= ============= =============
+Trim, commit 93ab645 (as 1f0ada5)           4 mA          6.6 mA        12 mA
+=========================================== ============= ============= =============
+Code error, samples at -2/-1/0/+1/+2        1/4/17/8/0    2/11/10/6/1   1/7/15/7/0
+Code error, mean and sigma (LSB)            +0.07, 0.74   -0.23, 0.97   -0.07, 0.78
+Analog error, mean and sigma (LSB)          -0.18, 0.67   -0.33, 0.91   -0.20, 0.70
+Analog error, worst (LSB)                   -1.46         -1.89         -1.45
+Comparator and rounding, sigma (LSB)        0.53          0.51          0.50
+=========================================== ============= ============= =============
+
+=========================================== ============= ============= =============
+Trim, commit b0272d0 (dummy sides split)    4 mA          6.6 mA        12 mA
+=========================================== ============= ============= =============
+Code error, samples at -2/-1/0/+1/+2        1/5/14/9/1    2/6/13/9/0    0/7/13/10/0
+Code error, mean and sigma (LSB)            +0.13, 0.86   -0.03, 0.89   +0.10, 0.76
+Analog error, mean and sigma (LSB)          +0.12, 0.70   +0.00, 0.80   +0.08, 0.65
+Analog error, worst (LSB)                   -1.82         -2.08         -1.37
+Comparator and rounding, sigma (LSB)        0.45          0.37          0.32
+=========================================== ============= ============= =============
+
+================================== ============ ============ ============
+Link, commit 1f0ada5               4 mA         6.6 mA       12 mA
+================================== ============ ============ ============
+Crossing, lowest to highest (%)    47.83-51.10  46.51-49.61  45.79-48.86
+Crossing, mean and sigma (%)       49.45, 0.89  48.05, 0.79  47.23, 0.77
+Samples outside 45 to 55%          0            0            0
+Samples below 47%                  0            4            11
+Off-side share, highest (%)        1.58         2.04         1.71
+Eye height, lowest (%)             92.0         92.3         93.7
+================================== ============ ============ ============
+
+Every case of both trim runs is within the trim_code_mismatch row's 2 LSB, every link case within the crossing
+row's 45 to 55%, and the nominal runs give a code error of 0 at all three currents. The code error's sigma misses
+the 0.7 LSB aimed at, at every current and in both runs.
+
+The 22 instances that the split added change the draws of every device, not only of the dummy sides: a seed gives
+other values to the replica and the output device as well, so the two trim runs are two independent sets of 30
+samples and not a pair. At 4 mA, where the dummy sides cannot move the code (Sensitivity), the same circuit gave
+0.74 and 0.86 LSB, which is the spread that 30 samples leave on a sigma (about 13% at one sigma). The split's own
+gain, 0.66 against about 0.77 LSB for the groups at 6.6 mA, is therefore taken from the sensitivity run, and the
+30-sample runs at 6.6 and 12 mA (0.91 to 0.80 and 0.70 to 0.65 LSB of analog error) are consistent with it without
+showing it apart from the sampling.
+
+Rounding sets a floor under the whole-code figure. The search ends on round(a + c) and the sweep on round(b), for the
+analog code points a and b and the comparator's offset c in LSB, so with the code positions spread over the LSB the
+two roundings add 1/12 LSB\ :sup:`2` each: a whole-code sigma of sqrt(s\ :sup:`2` + 1/6) for an analog and
+comparator sigma s. The measured rest (0.32 to 0.53 LSB) stands against sqrt(1/6 + c\ :sup:`2`) = 0.44 to 0.46 LSB
+for the comparator's 0.16 to 0.21 LSB. A whole-code sigma of 0.7 LSB needs s of 0.57 LSB or less; the budget of
+the architecture's fourth revision, 0.55 LSB, gives 0.69. The sensitivity run with the comparator, rsil and bias
+terms gives 0.64, 0.70 and 0.58 LSB at 4, 6.6 and 12 mA, so 0.76, 0.81 and 0.71 LSB of whole-code sigma are
+expected, and the largest terms left are M_REP's (Sensitivity). The measured analog sigmas lie above the
+sensitivity sums with the bias and without the comparator: on b0272d0 by 0.09, 0.13 and 0.09 LSB (against 0.61,
+0.67 and 0.56), and on 93ab645 by 0.06 at 4 mA and 0.14 at 6.6 mA (against about 0.77 there, with the dummy sides
+as one instance each; 12 mA was not run that way). The sensitivity run does not move the blocks outside the groups (the
+sense block's drain loops, the rail's OTA, PRE2's pair and loads, M_TH's bias chain, which is taken from the bias
+bench) and adds the groups' effects as if they were linear; which of these makes up the rest was not run.
+
+At 6.6 mA the driver runs in range 1, with each of the two segments at 3.3 mA, the lowest current a segment carries
+anywhere in the range map, so the overdrive and the LSB are smallest there (307 mV and 4.19 mV against 340 mV and
+4.63 mV at 4 mA) and the same device offsets cost the most codes. The crossing across mismatch keeps the 12 mA
+crossing's low centre (previous section): 11 of 30 samples at 12 mA sit below 47% in the link run of 1f0ada5.
 
 Before the calibration-accuracy work, 30 samples gave a code error sigma of 2.0 LSB at 4 mA and 1.6 at 12 mA, and a
 crossing sigma of 1.8 points at 4 mA and 1.6 at 12 mA (44.1% at worst). Most of that crossing spread was the

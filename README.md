@@ -101,9 +101,13 @@ resistor, the bias start-up device and the strobe's phase are caught; the one th
 Miller capacitor is no longer caught, since M_TH's own capacitance keeps that loop at 71 degrees or more without it,
 and it is listed.
 
-Thirty mismatch samples at tt (`make mismatch` on commit 1f0ada5, outside CI) give code error sigmas of 0.74, 0.97
-and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB, and crossings of 47.8 to 51.1%, 46.5 to 49.6% and 45.8 to
-48.9%. The 12 mA crossing sits low (mean 47.2%) and the trim cannot move it (doc/mismatch.rst).
+Thirty mismatch samples at tt (trim and link of `make mismatch` on commit 1f0ada5, outside CI, extracted core) give
+code error sigmas of 0.74, 0.97 and 0.78 LSB at 4, 6.6 and 12 mA, every case within 2 LSB, and crossings of 47.8 to
+51.1%, 46.5 to 49.6% and 45.8 to 48.9%. With the dummy sides split into single-finger instances (trim alone on
+commit b0272d0, 30 other draws) the code error sigmas are 0.86, 0.89 and 0.76 LSB, every case within 2 LSB, and
+0.70, 0.80 and 0.65 LSB before rounding. Two roundings add about 0.4 LSB in quadrature, so the 0.7 LSB aim needs
+0.57 LSB before rounding, with the comparator. The 12 mA crossing sits low (mean 47.2%) and neither the trim nor a
+narrower dummy side centres it (doc/mismatch.rst).
 
 The items still open are in signoff/pending: the dummy's DC share at ss_hot, 12 mA (3.06% against the project's 3%),
 the DIN range edges away from tt, the off-side share at the hot crossings with 3.0 V, and the lost diode-capacitor
