@@ -110,8 +110,10 @@ commit b0272d0, 30 other draws) the code error sigmas are 0.86, 0.89 and 0.76 LS
 narrower dummy side centres it (doc/mismatch.rst).
 
 The items still open are in signoff/pending: the dummy's DC share at ss_hot, 12 mA (3.06% against the project's 3%),
-the DIN range edges away from tt, the off-side share at the hot crossings with 3.0 V, and the lost diode-capacitor
-fault. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
+the DIN range edges away from tt, the off-side share at the hot crossings with 3.0 V, the lost diode-capacitor
+fault, and the bias start-up fault. In the CI run of 15e9a0f (exit 1 after 45 minutes, extracted core, dummy sides
+split) that fault's start-up run at tt, 12 mA stopped on a time step too small and gave no value, so the fault was not
+caught there; the paragraph above gives the run of 20f7383, where it was. The mismatch budget and its runs are in doc/mismatch.rst, the corner and review runs in
 doc/design_review.rst and doc/crossings.rst, and the drawn cells in doc/layout.rst.
 
 ## Use
