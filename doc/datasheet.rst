@@ -48,20 +48,20 @@ Ports
 almond_top
 ~~~~~~~~~~
 
-======================== ========= =================================== =========================================
-Port                     Direction Level                               Use
-======================== ========= =================================== =========================================
-VDD, VSS                 supply    3.0 to 3.6 V, 0 V                   analog supply
-DVDD                     supply    1.08 to 1.32 V                      logic supply and level shifters
-DIN_P, DIN_N             input     AC-coupled, 0.3 to 2 V differential data, terminated 50 ohm to RAIL on chip
-OUT_P                    output    open drain                          VCSEL cathode, through a 0.3 pF pad
-OUT_N                    output    open drain                          50 ohm dummy to VDD, through a 0.3 pF pad
-IMSET                    input     40 to 120 uA into the pin           sets I_M = 100 I(IMSET)
-RANGE1, RANGE0           input     DVDD logic, static                  output range, see the table below
-IBIAS                    input     50 uA into the pin                  bias reference
-TRIM[4:0], DONE, CMP_CLK input     DVDD logic                          from almond_cal
-CMP_OUT                  output    DVDD logic                          to almond_cal
-======================== ========= =================================== =========================================
+======================== ========= ================================================================ =========================================
+Port                     Direction Level                                                            Use
+======================== ========= ================================================================ =========================================
+VDD, VSS                 supply    3.0 to 3.6 V, 0 V                                                analog supply
+DVDD                     supply    1.08 to 1.32 V                                                   logic supply and level shifters
+DIN_P, DIN_N             input     AC-coupled through 10 nF or less a side, 0.3 to 2 V differential data, terminated 50 ohm to RAIL on chip
+OUT_P                    output    open drain                                                       VCSEL cathode, through a 0.3 pF pad
+OUT_N                    output    open drain                                                       50 ohm dummy to VDD, through a 0.3 pF pad
+IMSET                    input     40 to 120 uA into the pin                                        sets I_M = 100 I(IMSET)
+RANGE1, RANGE0           input     DVDD logic, static                                               output range, see the table below
+IBIAS                    input     50 uA into the pin                                               bias reference
+TRIM[4:0], DONE, CMP_CLK input     DVDD logic                                                       from almond_cal
+CMP_OUT                  output    DVDD logic                                                       to almond_cal
+======================== ========= ================================================================ =========================================
 
 I_M follows IMSET within about 4% (3 sigma of mismatch), mostly from the reference units of the tail mirror.
 
@@ -102,10 +102,12 @@ Start-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 rst_n must stay low until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and RANGE already
-applied. The search judges its upper bits against the rail, the loops and the bias, which must have settled by
-then. After the release the search takes 32 cycles of the 10 MHz clock, and the code then holds until the next
-reset. A change of IMSET or RANGE needs a new calibration, so rst_n must be pulsed again once the new values are
-applied.
+applied. The 5 us hold assumes DIN coupled by 10 nF or less a side from a 50 ohm source. RAIL charges the coupling
+capacitors through the on-chip terminations, so larger capacitors need rst_n held longer, until RAIL has settled.
+With 100 nF a side, a 5 us hold fails the specification's trim-code row. The search judges its upper bits against
+the rail, the loops and the bias, which must have settled by then. After the release the search takes 32 cycles of
+the 10 MHz clock, and the code then holds until the next reset. A change of IMSET or RANGE needs a new calibration,
+so rst_n must be pulsed again once the new values are applied.
 
 Supply current
 --------------
@@ -291,7 +293,7 @@ extracted and the other blocks from their schematics ("extracted core").
    * - Start-up after VDD reaches 90%
      - 5 us or less
      - 4.09 us
-     - ss_hot, 4 mA (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late)
+     - ss_hot, 4 mA (1 us, 100 us and 1 ms ramps, DVDD late, IMSET late), DIN idle through 10 nF
      - extracted core
    * - Phase margin of the rail, current, drain, diode and tail loops
      - 45 degrees or more

@@ -465,3 +465,15 @@ with the same junction areas and perimeters, 63.2 fF against 50.5 fF for a dummy
 crossing at tt from 49.71 to 49.34% at 4 mA and from 47.51 to 47.26% at 12 mA (link bench, drawn cells
 extracted, commits 93ab645 and b0272d0). The VCSEL side has been single-finger instances since the split, so both
 sides of each pair are now modelled alike.
+
+Reset hold and DIN coupling
+---------------------------
+The datasheet gave DIN as AC-coupled with no bound on the coupling capacitors. Both pins are terminated 50 ohm to
+RAIL on chip, so at power-up the rail regulator charges those capacitors through the terminations and the source's
+50 ohm. A whole-circuit run from a 1 us VDD ramp showed what that costs (ss_hot, 4 mA, extracted core, almond_cal
+co-simulated, DIN idle from a 50 ohm source a side, with a deck that is not among the project's benches). With
+100 nF a side, RAIL came within 1% of its final value 27.4 us after VDD reached 90% and PRE2's tail 19.6 us after,
+and a release 5 us after VDD reached 90% ended on code 24, where the 32-code sweep's best is 19. With 10 nF a side
+the same run gave 2.8 us, 4.07 us and code 19. The link bench calibrates from a settled operating point, and the
+start-up and start-up calibration benches idle DIN into one shared 10 nF, so none of them could show it. The
+datasheet and README now bound the coupling at 10 nF a side for the 5 us hold and ask for a longer hold above it.

@@ -342,6 +342,12 @@ runs on the drawn cells as extracted unless they say otherwise, and the runs are
        its set current (10%), M_TH's current against its threshold point (20%)
      - the startup bench at the four corners, the bias_startup_device fault
      - CI run of 20f7383: all five cases run through at the four corners and both currents, 4.09 us at worst (ss_hot, 4 mA). The first runs stopped on time steps too small in the bias PNP; the cause was a relaxation of the bias start-up below 1.6 V of VDD, mended in almond_bias (Design failures, "Start-up relaxation in the bias below 1.6 V"). The bias_startup_device fault is caught: 1000 us at every corner and both currents
+   * - R29
+     - 100 nF a side on DIN keeps RAIL rising past a 5 us reset hold, failing the trim-code row
+     - major
+     - Documented limit of 10 nF a side
+     - whole-circuit ramp run outside the benches
+     - Design failures, "Reset hold and DIN coupling"
 
 Corners
 -------

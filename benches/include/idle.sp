@@ -1,4 +1,4 @@
-* Inputs idle through 50 ohm each, DC-coupled, and the logic pins idle through 1k with the trim at mid-scale
+* Inputs idle through 50 ohm each into one shared 10 nF, and the logic pins idle through 1k with the trim at mid-scale
 
 rsrcp mid dinp 50
 rsrcn mid dinn 50

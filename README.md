@@ -28,7 +28,7 @@ logic compares a half-size copy of PRE2's swing against the overdrive and decide
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | analog supply; its current excludes I_M |
 | DVDD | supply | 1.08 to 1.32 V | logic supply and level shifters |
-| DIN_P, DIN_N | input | AC-coupled, 0.3 to 2 V differential | data, terminated 50 ohm to RAIL on chip |
+| DIN_P, DIN_N | input | AC-coupled through 10 nF or less a side, 0.3 to 2 V differential | data, terminated 50 ohm to RAIL on chip |
 | OUT_P, OUT_N | output | open drain | VCSEL cathode and dummy, each through a 0.3 pF pad |
 | IMSET | input | 40 to 120 uA into the pin | sets I_M = 100 I_IMSET, within about 4% (3 sigma of mismatch) |
 | RANGE1, RANGE0 | input | DVDD logic, static | output range for I_M, see below |
@@ -60,8 +60,10 @@ the schematic keeps for extraction, and the DIN edges at the other corners have 
 signoff/pending.
 
 Reset of almond_cal must stay asserted until 5 us after VDD reaches 90% of its final value, with IMSET, IBIAS and
-RANGE already applied, because the search judges its upper bits against the rail, the loops and the bias. A change
-of IMSET or RANGE needs a new calibration.
+RANGE already applied, because the search judges its upper bits against the rail, the loops and the bias. The 5 us
+hold assumes DIN coupled by 10 nF or less a side from a 50 ohm source. RAIL charges the coupling capacitors through
+the on-chip terminations, so larger capacitors need rst_n held longer, until RAIL has settled. With 100 nF a side,
+a 5 us hold fails the specification's trim-code row. A change of IMSET or RANGE needs a new calibration.
 
 ## Results
 
@@ -87,7 +89,7 @@ instances, and the other blocks from their schematics. Each figure is the worst 
 | The same, six mismatch samples | 2 LSB or less | 1 LSB | -1 to +1 over the 12 cases |
 | Supply current excluding I_M at tt, 12 mA | 18 mA or less | 14.9 mA | |
 | Comparator offset, sigma of 20 samples | 1.5 mV or less | 0.62 mV | tt |
-| Start-up after VDD reaches 90% | 5 us or less | 4.09 us | ss_hot, 4 mA |
+| Start-up after VDD reaches 90% | 5 us or less | 4.09 us | ss_hot, 4 mA, DIN idle through 10 nF |
 | Phase margin: rail, current, drain, diode, tail loops | 45 degrees or more | 91.6, 69.9, 88.7, 99.8, 80.6 | |
 | Model against transistors on crossing at 8 mA | 2 points or less | 1.70 points | ss_hot |
 | Crossing on the model at 4, 8 and 12 mA (stretch) | 48 to 52% | 44.0 to 48.2% | ss_hot, 12 mA, not met |
