@@ -97,7 +97,7 @@ datasheet-figures:
 	  $(if $(call given,MODEL_CURVES),--model $(MODEL_CURVES)) \
 	  $(if $(call given,SIGNOFF_RUN),--signoff $(SIGNOFF_RUN)) --out doc
 
-test: $(COSIM_LIB)
+test: $(COSIM_LIB) $(LAYOUT_GDS)
 	python3 -m pytest -q tests
 
 clean:

@@ -142,14 +142,15 @@ class Mos:
         return self.x2 - local if self.mirror else self.x1 + local
 
 
-def mos_straps(drawing, mos, lower_parity, upper_top=None):
+def mos_straps(drawing, mos, lower_parity, upper_top=None, gap=0.4):
     """Metal2 straps over a device: strips of lower_parity in the lower half, the others in the upper.
 
-    Returns the two straps. upper_top extends the upper strap above the device into a bus.
+    Returns the two straps. upper_top extends the upper strap above the device into a bus. gap is the space
+    between the straps; 0.4 um is enough unless both straps are over 10 um wide (M2.f).
     """
     half = mos.finger_w / 2
-    lower = (mos.y1 + 0.1, mos.y1 + half - 0.2)
-    upper = (mos.y1 + half + 0.2, mos.y2 - 0.1)
+    lower = (mos.y1 + 0.1, mos.y1 + half - gap / 2)
+    upper = (mos.y1 + half + gap / 2, mos.y2 - 0.1)
     for k in range(mos.fingers + 1):
         y1, y2 = lower if k % 2 == lower_parity else upper
         x = mos.strip_x(k)
@@ -516,6 +517,10 @@ STAGE_SINK_FINGER_W = 6.0
 STAGE_SINK_L = 0.5
 STAGE_DUMMY_CASCODE_FINGERS = 22
 STAGE_DUMMY_CASCODE_FINGER_W = 10.0
+# A ptap1 strip crosses each column under this sink row and another over the cascode rows, since the middle of a
+# 44 um column is over 20 um from the ties beside it (LU.b). The gap under that row grows by STAGE_TIE_GAP.
+STAGE_TIE_ROW = 3
+STAGE_TIE_GAP = 1.4
 
 # Small devices in one row, left to right: name, kind, fingers, finger width, length, drain, gate, source.
 STAGE_SMALL_DEVICES = [
@@ -618,7 +623,9 @@ def draw_output_stage(layout):
     # vertical plan, column bottom tie and VSS bus at y = 0
     # The bus carries the whole I_M along the cell, which at 2 mA/um of Metal2 takes 6 um.
     vss_bus = (0.0, 6.2)
-    sink_y = [vss_bus[1] + 1.6 + row * (STAGE_SINK_FINGER_W + 2.0) for row in range(STAGE_SINK_ROWS)]
+    sink_y = [vss_bus[1] + 1.6 + row * (STAGE_SINK_FINGER_W + 2.0) + (STAGE_TIE_GAP if row >= STAGE_TIE_ROW else 0)
+              for row in range(STAGE_SINK_ROWS)]
+    strip_ties = [sink_y[STAGE_TIE_ROW - 1] + STAGE_SINK_FINGER_W + 0.7]
     cascode_base = sink_y[-1] + STAGE_SINK_FINGER_W + 2.0
     cascode_y = [cascode_base + row * (STAGE_CASCODE_FINGER_W + 2.0) for row in range(STAGE_CASCODE_ROWS)]
     tail_top = cascode_y[-1] + STAGE_CASCODE_FINGER_W
@@ -627,6 +634,7 @@ def draw_output_stage(layout):
     out_p_top = pair_top + 1.5
     dummy_bus = (pair_top + 2.0, pair_top + 8.0)
     dummy_cascode_y = dummy_bus[1] + 1.6
+    strip_ties.append(tail_top + 0.5)
 
     # bottom tie under both columns, VSS bus over it between the IMSET lines
     ptap(drawing, -outer_tap[1], vss_bus[0], outer_tap[1], vss_bus[1])
@@ -634,11 +642,14 @@ def draw_output_stage(layout):
     drawing.vias(-imset_line[0] + 0.5, vss_bus[0] + 0.3, imset_line[0] - 0.5, vss_bus[1] - 0.3)
     drawing.port(METAL2, "VSS", vss)
 
-    # middle tie along the tails, and one beside the pairs reached by a Metal2 riser
+    # middle tie along the tails, and one beside the pairs reached by a Metal2 riser; the second runs on up
+    # until the dummy-side cascode's far corners are within 20 um of it (LU.b)
+    strip_top = strip_ties[-1] + 0.6
+    pair_tie_top = dummy_cascode_y - 1.5
     ptap(drawing, -0.3, vss_bus[1] + 0.4, 0.3, tail_top)
-    ptap(drawing, -0.3, pair_y, 0.3, pair_top)
-    box(METAL1, -0.14, vss_bus[0] + 0.3, 0.14, tail_top - 0.17)
-    box(METAL1, -0.14, pair_y + 0.17, 0.14, pair_top - 0.17)
+    ptap(drawing, -0.3, pair_y, 0.3, pair_tie_top)
+    box(METAL1, -0.14, vss_bus[0] + 0.3, 0.14, strip_top - 0.17)
+    box(METAL1, -0.14, pair_y + 0.17, 0.14, pair_tie_top - 0.17)
     box(METAL2, -0.3, tail_top - 1.2, 0.3, pair_y + 1.2)
     drawing.vias(-0.14, tail_top - 1.1, 0.14, tail_top - 0.3)
     drawing.vias(-0.14, pair_y + 0.3, 0.14, pair_y + 1.1)
@@ -660,7 +671,14 @@ def draw_output_stage(layout):
         # outer tie and the gate lines of the tails
         x1, x2 = xs(*outer_tap)
         ptap(drawing, x1, vss_bus[1] + 0.4, x2, tail_top)
-        box(METAL1, x1 + 0.16, vss_bus[0] + 0.3, x2 - 0.16, tail_top - 0.17)
+        box(METAL1, x1 + 0.16, vss_bus[0] + 0.3, x2 - 0.16, strip_top - 0.17)
+
+        # strips across the column, inside its thick oxide, joined in Metal1 to the middle and outer ties
+        for y in strip_ties:
+            x1, x2 = xs(STAGE_INNER_EDGE, outer_edge)
+            ptap(drawing, x1, y, x2, y + 0.6)
+            x1, x2 = xs(0.0, outer_tap[0] + 0.3)
+            box(METAL1, x1, y + 0.17, x2, y + 0.43)
         x1, x2 = xs(*imset_line)
         imset = box(METAL2, x1, vss_bus[0] - 3.0, x2, cascode_base - 1.0)
         x1, x2 = xs(*vtb_line)
@@ -758,7 +776,7 @@ def draw_output_stage(layout):
     cascode = Mos(drawing, STAGE_DUMMY_CASCODE_FINGERS, STAGE_DUMMY_CASCODE_FINGER_W, STAGE_PAIR_L,
                   -(STAGE_DUMMY_CASCODE_FINGERS * pair_pitch + 0.3) / 2, dummy_cascode_y)
     out_n_top = cascode.y2 + 6.6
-    low, high = mos_straps(drawing, cascode, 0, out_n_top)
+    low, high = mos_straps(drawing, cascode, 0, out_n_top, gap=0.6)    # both straps over 10 um wide (M2.f)
     box(METAL2, cascode.x1, dummy_bus[1] - 0.5, cascode.x2, low.top)
     drawing.port(METAL2, "OUT_N", box(METAL2, cascode.x1, cascode.y2 + 0.6, cascode.x2, out_n_top))
     drawing.port(METAL1, "VCASN", gate_bar(drawing, cascode))
