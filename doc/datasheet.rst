@@ -131,15 +131,15 @@ Area
 ----
 
 The three drawn cells, measured as the bounding boxes of their top cells in the GDS that ``make`` writes to
-build/gds (KLayout's Python module, commit c2332c3):
+build/gds (KLayout's Python module, commit 8f5cffb):
 
 ======================= ========= ========= ===================
 Cell                    Width     Height    Area
 ======================= ========= ========= ===================
-almond_output_stage     241.0 um  275.0 um  66263 um\ :sup:`2`
+almond_output_stage     241.0 um  276.4 um  66600 um\ :sup:`2`
 almond_preamp2          237.3 um  48.1 um   11416 um\ :sup:`2`
 almond_replica          228.9 um  40.9 um   9352 um\ :sup:`2`
-Total                                       87031 um\ :sup:`2`
+Total                                       87368 um\ :sup:`2`
 ======================= ========= ========= ===================
 
 Most of the output stage is decoupling. The other blocks (PRE1, sense, rail regulator, current loop, comparator,

@@ -14,6 +14,13 @@ instances by their finger counts and take their names, so the extracted netlist 
 does and a bench can probe a device by the schematic's name. The joined netlists go to ``build/merged`` and are named in
 ``signoff/almond.toml`` by each cell's ``extracted`` key.
 
+The kit's KLayout deck, which the sign-off runs, does not flag two of the kit's rules on these cells. It checks
+M1.f to M5.f (0.6 um of space beside a line wider than 10 um, over a parallel run of more than 10 um) as a separation
+between the layer and its own wide part, which finds nothing when both lines are wide. It checks LU.b (every part of
+N+Activ outside NWell within 20 um of a ptap) by dropping only a shape with no part that near, so a long row with
+one end near a tie passes. ``tests/test_layout_rules.py`` checks both as the rule text gives them on all three cells,
+and on two made-up layouts each, one that breaks the rule and one that meets it. ``make test`` runs it.
+
 .. image:: almond_preamp2.png
    :alt: almond_preamp2 as drawn, resistor row on top, pair and replica below it, tail slaves at the bottom
 
@@ -274,7 +281,7 @@ almond_output_stage
 .. image:: almond_output_stage.png
    :alt: almond_output_stage as drawn, the two segments on top, the small devices under them, the decoupling at the bottom
 
-The cell is 241 um wide and 275 um high, and most of it is decoupling. The two segments stand side by side as
+The cell is 241 um wide and 276 um high, and most of it is decoupling. The two segments stand side by side as
 mirror images about the cell's axis, segment 0 on the left. Each segment is a column with, from the bottom up, six
 rows of its tail bottom device (50 fingers of 6u each), two rows of its tail cascode (50 fingers of 4u each), and
 its pair. The dummy-side cascode sits on the axis above both pairs. Under the columns lie a routing channel, one row
@@ -291,9 +298,10 @@ The gate lines run under the pairs as two Metal1 tracks across both segments. Th
 directly, and each dummy-side gate bar drops to G_N through a short Metal2 jumper over G_P. OUT_P is a Metal3 bus
 over the drain halves of the pairs, 6.5 um high, with vias only onto the VCSEL-side straps. The dummy-side drains
 rise under it to the DUM bus (Metal2, 6 um), which feeds the source of the dummy-side cascode, and OUT_N leaves
-from that cascode's drain strap, 18.6 um wide. At the kit's DC limits of 1 mA/um for Metal1 and 2 mA/um for
-Metal2 and Metal3, these widths carry 12 mA on OUT_P, OUT_N, DUM and each TAIL. The VSS bus under the columns is
-6.2 um of Metal2 for the same reason.
+from that cascode's drain strap, 18.6 um wide. The cascode's source and drain straps are both over 10 um wide and
+stand 0.6 um apart (M2.f). At the kit's DC limits of 1 mA/um for Metal1 and 2 mA/um for Metal2 and Metal3, these
+widths carry 12 mA on OUT_P, OUT_N, DUM and each TAIL. The VSS bus under the columns is 6.2 um of Metal2 for the
+same reason.
 
 Through the tail rows, Metal3 stripes on a 2.75 um pitch alternate between VSS, which joins the sources of the
 bottom rows to the VSS bus, and TB, which joins their drains to the cascode sources. The gate bars of the bottom
@@ -303,9 +311,13 @@ gate on its own Metal2 stub up into the channel, where each net has one Metal3 t
 come up to their tracks in Metal4, and their bottom plates are joined in Metal5 and reach VSS through a Metal4
 line on the axis.
 
-The ptap1 strips run under the columns, along both sides and down the axis of the tail rows, beside the pairs on
-the axis (tied down by a Metal2 riser), and over the NMOS part of the small-device row. The PMOS part sits in its
-own n-well with an ntap1 strip tied to VDD. VSS is the only ground.
+The ptap1 strips run under the columns, along both sides and down the axis of the tail rows, across each column
+under its fourth bottom row and over its cascode rows, beside the pairs on the axis, and over the NMOS part of the
+small-device row. The strips across a column lie inside its thick oxide and join the axis and side ties in Metal1;
+the gap under the fourth bottom row is 3.4 um, against 2 um between the others, to hold one. The tie beside the
+pairs is reached by a Metal2 riser and runs on up to 1.5 um under the dummy-side cascode. So every part of the NMOS
+active area lies within 20 um of a tie (LU.b). The PMOS part sits in its own n-well with an ntap1 strip tied to
+VDD. VSS is the only ground.
 
 Ports
 ~~~~~
@@ -339,19 +351,21 @@ grows past the IMSET lines or if two capacitor drops come closer than 3 um.
 Verification
 ~~~~~~~~~~~~
 
-``signoff run signoff/almond_output_stage.toml`` gives SIGNOFF PASS. Its row, on ``benches/output_tail.sp``, holds
-the gates at 1.87 V, which puts TAIL at 0.79 V as in the whole driver at tt, 4 mA, takes OUT_P and OUT_N from VDD
-through sense sources, VCASN 0.3 V below VDD, VBN and VBP from diodes at 50 uA and IMSET from 40 or 120 uA, and
-compares OUT_P + OUT_N with 100 IMSET in range 0 and range 3. The bench starts its operating point from a
-``.nodeset`` near the balance point, because from zero the cold corners took about 3 minutes each.
+``signoff run signoff/almond_output_stage.toml`` gives SIGNOFF PASS, and the table's figures are from its run on
+commit 8f5cffb. Its row, on ``benches/output_tail.sp``, holds the gates at 1.87 V, which puts TAIL at 0.79 V as in
+the whole driver at tt, 4 mA, takes OUT_P and OUT_N from VDD through sense sources, VCASN 0.3 V below VDD, VBN and
+VBP from diodes at 50 uA and IMSET from 40 or 120 uA, and compares OUT_P + OUT_N with 100 IMSET in range 0 and
+range 3. The bench starts its operating point from a ``.nodeset`` near the balance point, because from zero the
+cold corners took about 3 minutes each.
 
 ======================== ==================================================
 Check                    Result
 ======================== ==================================================
-DRC                      no violation (antenna and density rules not run)
-LVS                      43 devices and 16 ports match
-Area                     66263 um\ :sup:`2`
-Wiring capacitance       1832 fF over all nets
+DRC, kit's deck          no violation (antenna and density rules not run)
+M1.f to M5.f, LU.b       no violation (tests/test_layout_rules.py)
+LVS                      122 devices and 16 ports match
+Area                     66600 um\ :sup:`2`
+Wiring capacitance       1824 fF over all nets
 Tail current error       -0.38% to +0.38% over the 16 points, limit +-1%
 ======================== ==================================================
 
@@ -359,10 +373,11 @@ The worst points are +0.38% at ss_hot, 120 uA, range 0 and -0.38% at ff_cold, 40
 about 1 s for both cells, DRC 11 to 25 s (the longer with other runs on the machine), LVS 4 to 5 s and extraction
 3 s. One whole run takes about 1.5 minutes on one core.
 
-The extracted wiring on the nets that switch is 94 fF on each of TAIL and TAIL1, 41 fF on G_P, 40 fF on G_N, 53 fF
-on OUT_P, 29 fF on OUT_N and 79 fF on DUM. Of TAIL's, 46 fF goes to TB, mostly between the alternating source and
-drain strips of the tail cascode's 100 fingers, and 12 to 13 fF each to OUT_P and VTB. Most of the 1832 fF sits on
-the DC nets of the tail rows (IMSET 610 fF, TB and TB1 about 360 fF each), which the decoupling dwarfs.
+The extracted wiring on the nets that switch (same run) is 95 fF on each of TAIL and TAIL1, 41 fF on G_P, 41 fF
+on G_N, 53 fF on OUT_P, 28 fF on OUT_N and 79 fF on DUM. Of TAIL's, 46 fF goes to TB, mostly between the
+alternating source and drain strips of the tail cascode's 100 fingers, and 12 to 13 fF each to OUT_P and VTB. Most
+of the 1824 fF sits on the DC nets of the tail rows (IMSET 616 fF, TB 371 fF and TB1 353 fF), which the decoupling
+dwarfs.
 
 In the whole driver
 ~~~~~~~~~~~~~~~~~~~

@@ -121,7 +121,7 @@ doc/design_review.rst and doc/crossings.rst, and the drawn cells in doc/layout.r
 ## Use
 
 The project needs ngspice 45 with its d_cosim and vlnggen sources, Verilator, Icarus Verilog, Python 3.11 with
-numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
+numpy, scipy, matplotlib, klayout and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, and `signoff`, the sign-off command installed on the machine. Only a run whose
 last line reads `SIGNOFF PASS` is signed off.
 
 Run the link bench at the typical corner:
@@ -153,6 +153,6 @@ signoff/pending, the list of what is not met or not built yet.
 | benches/ | the sign-off benches (link, trim, model, loops, start-up, bias, comparator, logic and the drawn cells' own), the device bench and the PRBS7 source |
 | layout/ | the KLayout script that draws the three drawn cells, and the finger-joining step for their netlists |
 | almond/ | the eye and trim measurements used by the link and trim benches, the eye model, and the datasheet's pictures |
-| tests/ | pytest tests of the measurements, the model, the datasheet's pictures, the logic through d_cosim and the logic bench, and the planted faults |
+| tests/ | pytest tests of the measurements, the model, the datasheet's pictures, the logic through d_cosim and the logic bench, the planted faults, and two of the kit's layout rules that its deck does not flag here |
 | doc/ | datasheet, design review, design failures, eye model, layout, range crossings, mismatch, device figures, comparator and logic notes |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
