@@ -101,16 +101,16 @@ set mth_window = 20
 
 * cases: fast ramp, slow ramps, DVDD late, IMSET late
 * Each runs on after its last input reaches 90% long enough to settle. The slow ramps take long steps, since the
-* circuit follows them quasi-statically, but the 1 ms ramp at ff_cold stopped on a time step too small in the bias
-* block's PNP near 0.53 ms with steps of 1 us and 5 us, and at 0.39 ms with steps of 200 ns (12 mA, after the
-* bias start-up was mended; 1.39 V of VDD, where the comparator's clock shifter flips), so it takes 100 ns.
+* circuit follows them quasi-statically, but the 1 ms ramp at ff_cold, 12 mA stops on a time step too small in the
+* bias block's PNP at 0.39 ms with steps of 100 ns (1.39 V of VDD, where the comparator's clock shifter flips), so
+* it takes 50 ns.
 set names = ( fast slow_100us slow_1ms dvdd_late imset_late )
 set ramps = ( 1u 100u 1m 1u 1u )
 set dvdd_ats = ( 0 0 0 6u 0 )
 set imset_ats = ( -1 -1 -1 -1 6u )
 set readies = ( 0.9u 90u 900u 6.9u 6.9u )
 set stops = ( 8u 108u 1.008m 14u 14u )
-set maxsteps = ( 5n 500n 100n 20n 20n )
+set maxsteps = ( 5n 500n 50n 20n 20n )
 
 save v(vdd) v(dvdd) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.rail) v(xdut.trep) v(xdut.g_p) v(xdut.g_n)
 + v(xdut.vovn) v(xdut.vnth) v(xdut.drep) v(xdut.vtc) i(vmth_sense)
