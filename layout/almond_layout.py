@@ -625,16 +625,15 @@ def draw_output_stage(layout):
     vss_bus = (0.0, 6.2)
     sink_y = [vss_bus[1] + 1.6 + row * (STAGE_SINK_FINGER_W + 2.0) + (STAGE_TIE_GAP if row >= STAGE_TIE_ROW else 0)
               for row in range(STAGE_SINK_ROWS)]
-    strip_ties = [sink_y[STAGE_TIE_ROW - 1] + STAGE_SINK_FINGER_W + 0.7]
     cascode_base = sink_y[-1] + STAGE_SINK_FINGER_W + 2.0
     cascode_y = [cascode_base + row * (STAGE_CASCODE_FINGER_W + 2.0) for row in range(STAGE_CASCODE_ROWS)]
     tail_top = cascode_y[-1] + STAGE_CASCODE_FINGER_W
+    strip_ties = [sink_y[STAGE_TIE_ROW - 1] + STAGE_SINK_FINGER_W + 0.7, tail_top + 0.5]
     pair_y = tail_top + 4.5
     pair_top = pair_y + STAGE_PAIR_FINGER_W
     out_p_top = pair_top + 1.5
     dummy_bus = (pair_top + 2.0, pair_top + 8.0)
     dummy_cascode_y = dummy_bus[1] + 1.6
-    strip_ties.append(tail_top + 0.5)
 
     # bottom tie under both columns, VSS bus over it between the IMSET lines
     ptap(drawing, -outer_tap[1], vss_bus[0], outer_tap[1], vss_bus[1])

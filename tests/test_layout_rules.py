@@ -12,7 +12,6 @@ that each check finds its fault.
 """
 
 import math
-import os
 from pathlib import Path
 
 import klayout.db as db
