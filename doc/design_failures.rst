@@ -414,10 +414,10 @@ ff_cold, 12 mA at 387 us of the 1 ms ramp (1.39 V of VDD, where the comparator's
 that ramp took 100 ns steps in place of 200 ns. All five cases then ran through at the four corners and both
 currents (signoff sim, drawn cells extracted, and the CI run of 20f7383). With the output stage's added substrate
 ties (commit 8f5cffb) the same stop came back at 387 us with 100 ns steps (CI run of 019330b, and signoff sim at
-ff_cold, 12 mA), and with 50 ns steps that run reads 2.09 us (signoff sim, drawn cells extracted), so the ramp
-takes 50 ns steps. A 1 Tohm shunt on every node stays in the start-up bench, since it made each time point converge
-in fewer iterations: with it the 1 ms ramp at ff_cold, 12 mA took 123 s in place of 313 s over the same points,
-before the start-up was mended.
+ff_cold, 12 mA), and with 50 ns steps that run reads 2.09 us (signoff sim on the deck of fec54c0, drawn cells
+extracted), so the ramp takes 50 ns steps. A 1 Tohm shunt on every node stays in the start-up bench, since it made
+each time point converge in fewer iterations: with it the 1 ms ramp at ff_cold, 12 mA took 123 s in place of 313 s
+over the same points, before the start-up was mended.
 
 Two artifacts of the bench's sources remain. While the driver is still off on the slow ramps, the ideal IMSET
 source drives its pin up to 20 V and IBIAS rises above VDD, where a bench mirror would give out near VDD. A 0.2 V
